@@ -1,0 +1,1 @@
+.nodeset v(xdut.vg)=0.70

@@ -1,0 +1,41 @@
+* ==============================================================================
+* semper_bias.sp  Top level of the 600 mV reference macro
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Macro with the OTA output brought out
+* ------------------------------------------------------------------------------
+* drive is the OTA output and vg the mirror gate. The macro below joins them,
+* and the loop bench opens the join to measure the loop gain.
+.subckt semper_bias_open VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF drive vg
+
+xctrl  VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pd_buf pdb sh4 sh3 sh2 sh1 sh0 sb_ctrl
+xstart VDD VSS pd_buf pdb vg tail b o1 nb d1 pp p4 gin nr g3 r4 r5 VREF sb_startup
+xota   VDD VSS a b vg drive tail o1 nb sb_ota
+xmir   VDD VSS vg a b d1 r4 r5 VREF sb_mirror
+xcore  VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 sb_core
+xtrim  VREF VSS VDD sh4 sh3 sh2 sh1 sh0 sb_trim
+
+* estimated wire loads
+* Routing between blocks is estimated at 0.1 fF/um. Long nets are the mirror
+* gate, the core nodes and the power-down lines that reach every block.
+cw_vg   vg     VSS 40f
+cw_a    a      VSS 20f
+cw_b    b      VSS 25f
+cw_d1   d1     VSS 15f
+cw_r4   r4     VSS 15f
+cw_r5   r5     VSS 15f
+cw_out  VREF   VSS 30f
+cw_tail tail   VSS 10f
+cw_o1   o1     VSS 10f
+cw_pd   pd_buf VSS 40f
+cw_pdb  pdb    VSS 40f
+
+.ends semper_bias_open
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+.subckt semper_bias VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF
+xopen  VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF vg vg semper_bias_open
+.ends semper_bias
