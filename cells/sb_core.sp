@@ -1,7 +1,7 @@
 * ==============================================================================
 * sb_core.sp  Subthreshold pair, replicas and PTAT-squared generator
 * ==============================================================================
-.subckt sb_core VDD VSS vg b d1 r4 r5 pp p4 gin nr g3
+.subckt sb_core VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 ref
 
 * ------------------------------------------------------------------------------
 * 1:8 pair, common centroid
@@ -65,10 +65,18 @@ xmnrc  x   nr  VSS VSS sg13_lv_nmos w=1u l=4u     $ follower bias, I_REF / 8
 * VGS(in) + VGS(3) = VGS(F) + VGS(4), so I4 = I_PTAT^2 / I_REF at 27 C with the
 * sizes below. MF and M3 share the source x, so their body effect cancels. MF
 * runs 40 times sparser than the input diode to hold x above the sink's 4 VT.
-xmin   gin gin VSS VSS sg13_lv_nmos w=8u l=1u     $ input diode, I_PTAT
-xmf    VDD gin x   VSS sg13_lv_nmos w=40u l=1u    $ follower, I_REF / 8
-xm3    g3  g3  x   VSS sg13_lv_nmos w=20u l=1u    $ floating diode, I_PTAT / 4
-xm4    p4  g3  VSS VSS sg13_lv_nmos w=2u l=1u      $ output, I_PTAT^2 / I_REF
+xmin   gin gin VSS VSS sg13_lv_nmos w=2u l=4u     $ input diode, I_PTAT
+xmf    cf  gin x   VSS sg13_lv_nmos w=10u l=4u    $ follower, I_REF / 8
+xm3    g3  g3  x   VSS sg13_lv_nmos w=5u l=4u     $ floating diode, I_PTAT / 4
+xm4    c4  g3  VSS VSS sg13_lv_nmos w=1u l=8u     $ output, I_PTAT^2 / I_REF
 xmp4   p4  p4  VDD VDD sg13_lv_pmos w=2u l=8u     $ output master
+
+* drain cascodes on ref
+* The drains of MF and M4 would otherwise follow VDD, and their drain-induced
+* barrier lowering moved the correction current enough to cost 20 dB of supply
+* rejection. The cascodes hold both drains near 0.3 V, biased from VREF, which
+* is quiet and needs no bias leg of its own.
+xmcf   VDD ref cf  VSS sg13_lv_nmos w=4u l=1u     $ follower cascode
+xmc4   p4  ref c4  VSS sg13_lv_nmos w=4u l=1u     $ output cascode
 
 .ends sb_core

@@ -12,100 +12,10 @@
 * ------------------------------------------------------------------------------
 * Base string
 * ------------------------------------------------------------------------------
-* 92 units (184 kOhm) from out down to n5. VREF is re-centred by changing this
-* count, each unit moving it by 1 %.
-XRb01 out  b01  VSS rhigh        w={wu} l={lu} b=0
-XRb02 b01  b02  VSS rhigh        w={wu} l={lu} b=0
-XRb03 b02  b03  VSS rhigh        w={wu} l={lu} b=0
-XRb04 b03  b04  VSS rhigh        w={wu} l={lu} b=0
-XRb05 b04  b05  VSS rhigh        w={wu} l={lu} b=0
-XRb06 b05  b06  VSS rhigh        w={wu} l={lu} b=0
-XRb07 b06  b07  VSS rhigh        w={wu} l={lu} b=0
-XRb08 b07  b08  VSS rhigh        w={wu} l={lu} b=0
-XRb09 b08  b09  VSS rhigh        w={wu} l={lu} b=0
-XRb10 b09  b10  VSS rhigh        w={wu} l={lu} b=0
-XRb11 b10  b11  VSS rhigh        w={wu} l={lu} b=0
-XRb12 b11  b12  VSS rhigh        w={wu} l={lu} b=0
-XRb13 b12  b13  VSS rhigh        w={wu} l={lu} b=0
-XRb14 b13  b14  VSS rhigh        w={wu} l={lu} b=0
-XRb15 b14  b15  VSS rhigh        w={wu} l={lu} b=0
-XRb16 b15  b16  VSS rhigh        w={wu} l={lu} b=0
-XRb17 b16  b17  VSS rhigh        w={wu} l={lu} b=0
-XRb18 b17  b18  VSS rhigh        w={wu} l={lu} b=0
-XRb19 b18  b19  VSS rhigh        w={wu} l={lu} b=0
-XRb20 b19  b20  VSS rhigh        w={wu} l={lu} b=0
-XRb21 b20  b21  VSS rhigh        w={wu} l={lu} b=0
-XRb22 b21  b22  VSS rhigh        w={wu} l={lu} b=0
-XRb23 b22  b23  VSS rhigh        w={wu} l={lu} b=0
-XRb24 b23  b24  VSS rhigh        w={wu} l={lu} b=0
-XRb25 b24  b25  VSS rhigh        w={wu} l={lu} b=0
-XRb26 b25  b26  VSS rhigh        w={wu} l={lu} b=0
-XRb27 b26  b27  VSS rhigh        w={wu} l={lu} b=0
-XRb28 b27  b28  VSS rhigh        w={wu} l={lu} b=0
-XRb29 b28  b29  VSS rhigh        w={wu} l={lu} b=0
-XRb30 b29  b30  VSS rhigh        w={wu} l={lu} b=0
-XRb31 b30  b31  VSS rhigh        w={wu} l={lu} b=0
-XRb32 b31  b32  VSS rhigh        w={wu} l={lu} b=0
-XRb33 b32  b33  VSS rhigh        w={wu} l={lu} b=0
-XRb34 b33  b34  VSS rhigh        w={wu} l={lu} b=0
-XRb35 b34  b35  VSS rhigh        w={wu} l={lu} b=0
-XRb36 b35  b36  VSS rhigh        w={wu} l={lu} b=0
-XRb37 b36  b37  VSS rhigh        w={wu} l={lu} b=0
-XRb38 b37  b38  VSS rhigh        w={wu} l={lu} b=0
-XRb39 b38  b39  VSS rhigh        w={wu} l={lu} b=0
-XRb40 b39  b40  VSS rhigh        w={wu} l={lu} b=0
-XRb41 b40  b41  VSS rhigh        w={wu} l={lu} b=0
-XRb42 b41  b42  VSS rhigh        w={wu} l={lu} b=0
-XRb43 b42  b43  VSS rhigh        w={wu} l={lu} b=0
-XRb44 b43  b44  VSS rhigh        w={wu} l={lu} b=0
-XRb45 b44  b45  VSS rhigh        w={wu} l={lu} b=0
-XRb46 b45  b46  VSS rhigh        w={wu} l={lu} b=0
-XRb47 b46  b47  VSS rhigh        w={wu} l={lu} b=0
-XRb48 b47  b48  VSS rhigh        w={wu} l={lu} b=0
-XRb49 b48  b49  VSS rhigh        w={wu} l={lu} b=0
-XRb50 b49  b50  VSS rhigh        w={wu} l={lu} b=0
-XRb51 b50  b51  VSS rhigh        w={wu} l={lu} b=0
-XRb52 b51  b52  VSS rhigh        w={wu} l={lu} b=0
-XRb53 b52  b53  VSS rhigh        w={wu} l={lu} b=0
-XRb54 b53  b54  VSS rhigh        w={wu} l={lu} b=0
-XRb55 b54  b55  VSS rhigh        w={wu} l={lu} b=0
-XRb56 b55  b56  VSS rhigh        w={wu} l={lu} b=0
-XRb57 b56  b57  VSS rhigh        w={wu} l={lu} b=0
-XRb58 b57  b58  VSS rhigh        w={wu} l={lu} b=0
-XRb59 b58  b59  VSS rhigh        w={wu} l={lu} b=0
-XRb60 b59  b60  VSS rhigh        w={wu} l={lu} b=0
-XRb61 b60  b61  VSS rhigh        w={wu} l={lu} b=0
-XRb62 b61  b62  VSS rhigh        w={wu} l={lu} b=0
-XRb63 b62  b63  VSS rhigh        w={wu} l={lu} b=0
-XRb64 b63  b64  VSS rhigh        w={wu} l={lu} b=0
-XRb65 b64  b65  VSS rhigh        w={wu} l={lu} b=0
-XRb66 b65  b66  VSS rhigh        w={wu} l={lu} b=0
-XRb67 b66  b67  VSS rhigh        w={wu} l={lu} b=0
-XRb68 b67  b68  VSS rhigh        w={wu} l={lu} b=0
-XRb69 b68  b69  VSS rhigh        w={wu} l={lu} b=0
-XRb70 b69  b70  VSS rhigh        w={wu} l={lu} b=0
-XRb71 b70  b71  VSS rhigh        w={wu} l={lu} b=0
-XRb72 b71  b72  VSS rhigh        w={wu} l={lu} b=0
-XRb73 b72  b73  VSS rhigh        w={wu} l={lu} b=0
-XRb74 b73  b74  VSS rhigh        w={wu} l={lu} b=0
-XRb75 b74  b75  VSS rhigh        w={wu} l={lu} b=0
-XRb76 b75  b76  VSS rhigh        w={wu} l={lu} b=0
-XRb77 b76  b77  VSS rhigh        w={wu} l={lu} b=0
-XRb78 b77  b78  VSS rhigh        w={wu} l={lu} b=0
-XRb79 b78  b79  VSS rhigh        w={wu} l={lu} b=0
-XRb80 b79  b80  VSS rhigh        w={wu} l={lu} b=0
-XRb81 b80  b81  VSS rhigh        w={wu} l={lu} b=0
-XRb82 b81  b82  VSS rhigh        w={wu} l={lu} b=0
-XRb83 b82  b83  VSS rhigh        w={wu} l={lu} b=0
-XRb84 b83  b84  VSS rhigh        w={wu} l={lu} b=0
-XRb85 b84  b85  VSS rhigh        w={wu} l={lu} b=0
-XRb86 b85  b86  VSS rhigh        w={wu} l={lu} b=0
-XRb87 b86  b87  VSS rhigh        w={wu} l={lu} b=0
-XRb88 b87  b88  VSS rhigh        w={wu} l={lu} b=0
-XRb89 b88  b89  VSS rhigh        w={wu} l={lu} b=0
-XRb90 b89  b90  VSS rhigh        w={wu} l={lu} b=0
-XRb91 b90  b91  VSS rhigh        w={wu} l={lu} b=0
-XRb92 b91  n5   VSS rhigh        w={wu} l={lu} b=0
+* 92 units (184 kOhm) from out down to n5, one device here and folded from
+* the unit in the layout. VREF is re-centred by changing the count, each unit
+* moving it by 1 %.
+XRb    out  n5   VSS rhigh w={wu} l={92*lu} b=0           ; base, 92 units
 
 * ------------------------------------------------------------------------------
 * Trim segments

@@ -13,7 +13,7 @@ xctrl  VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pd_buf pdb sh4 sh3 sh2 sh1 sh0 s
 xstart VDD VSS pd_buf pdb vg tail b o1 nb d1 pp p4 gin nr g3 r4 r5 VREF sb_startup
 xota   VDD VSS a b vg drive tail o1 nb sb_ota
 xmir   VDD VSS vg a b d1 r4 r5 VREF sb_mirror
-xcore  VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 sb_core
+xcore  VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 VREF sb_core
 xtrim  VREF VSS VDD sh4 sh3 sh2 sh1 sh0 sb_trim
 
 * estimated wire loads

@@ -21,15 +21,22 @@ SWEEP_START_C = -40
 SWEEP_STOP_C  = 85
 SWEEP_STEP_C  = 5
 
-# Two solutions of one point, in one run or in two runs of one sample, differ
-# by Newton's last correction only, far below one trim step (3 mV).
-SAME_POINT_V  = 20e-6
+# One point settled in two transients of one sample differs by the residue of
+# the settling and the time step, far below one trim step (3 mV).
+SAME_POINT_V  = 0.2e-3
+
+PD_RELEASE_S  = 1e-6
+EDGE_S        = 20e-9
+CODE_START_S  = 30e-6
+DWELL_S       = 10e-6
+WINDOW_S      = 2e-6
+SETTLE_S      = 35e-6
+STEP_S        = 20e-9
+MAX_STEP_S    = 100e-9
 
 TIMEOUT_S     = 900
 
 TOP_CELL      = "cells/semper_bias.sp"
-HARNESS       = "benches/dut_dc.inc"
-NODESET       = "benches/nodeset.inc"
 STDCELLS      = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 DRIVER        = "sg13g2_inv_1"
 
@@ -66,7 +73,7 @@ def _existing(path, what):
 
 def setup_from_environment():
     root = Path.cwd().resolve()
-    for part in (TOP_CELL, HARNESS, NODESET):
+    for part in (TOP_CELL,):
         _existing(root / part, "the project file")
     folder = Path(_required("SIGNOFF_DIR")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -109,8 +116,10 @@ def driver_cells(setup):
     return [f'.include "{copy}"']
 
 
-def circuit(setup, title, supply):
-    return [f"* {title}",
+def circuit(setup, title, supply, pd_input, trim_inputs):
+    # PD and TRIM reach the macro through kit inverters, so each source carries
+    # the complement of its pin.
+    lines = [f"* {title}",
              f'.include "{setup.header}"',
              f'.include "{setup.netlist}"',
              *driver_cells(setup),
@@ -118,9 +127,23 @@ def circuit(setup, title, supply):
              "",
              f".param supply={supply:.6g}",
              f".temp {TRIM_TEMP_C:g}",
-             f'.include "{setup.root / HARNESS}"',
-             f'.include "{setup.root / NODESET}"',
-             ""]
+             "vsup     vsrc      0     dc {supply}",
+             "rsup     vsrc      vdd   10",
+             f"vpd      pd_in     0     {pd_input}",
+             "xpd      pd        pd_in     vdd  0  sg13g2_inv_1"]
+    for bit in reversed(range(TRIM_BITS)):
+        lines += [f"vtrim{bit}   trim{bit}_in  0     {trim_inputs[bit]}",
+                  f"xtrim{bit}   trim{bit}     trim{bit}_in  vdd  0  sg13g2_inv_1"]
+    lines += ["xdut     vdd  0  pd  trim4  trim3  trim2  trim1  trim0  vref  semper_bias",
+              "cload    vref      0     5p",
+              ""]
+    return lines
+
+
+def pd_release(supply):
+    # PD is held high for the first microsecond, so every run starts from the
+    # power-down state and wakes as the macro does.
+    return f"pwl(0 0 {PD_RELEASE_S:g} 0 {PD_RELEASE_S + EDGE_S:g} {supply:.6g})"
 
 
 def code_levels(code, supply):
@@ -149,34 +172,33 @@ class TrimSearch:
 
 
 def trim_search(setup):
+    # One transient wakes the macro at code 0 and then steps through every
+    # code. The operating point is not used, because Newton can land on the
+    # state where the start-up injector is half on and the core runs low.
     supply = TRIM_SUPPLY_V
-    lines = circuit(setup, "semper_bias trim search", supply)
-
-    # One ngspice run steps through every code by alter, so the circuit is
-    # read and its mismatch drawn once.
+    codes = 2 ** TRIM_BITS
+    inputs = {}
+    for bit in range(TRIM_BITS):
+        points = [f"0 {code_levels(0, supply)[bit]:.6g}"]
+        for code in range(1, codes):
+            edge = CODE_START_S + code * DWELL_S
+            points += [f"{edge:g} {code_levels(code - 1, supply)[bit]:.6g}",
+                       f"{edge + EDGE_S:g} {code_levels(code, supply)[bit]:.6g}"]
+        inputs[bit] = "pwl(" + " ".join(points) + ")"
+    lines = circuit(setup, "semper_bias trim search", supply, pd_release(supply), inputs)
+    stop = CODE_START_S + codes * DWELL_S
     lines += [".control",
-              "let code = 0",
-              f"while code < {2 ** TRIM_BITS}",
-              "  let rest = code"]
-    for bit in reversed(range(TRIM_BITS)):
-        lines += [f"  let bit = rest ge {2 ** bit}",
-                  "  if bit",
-                  f"    alter vtrim{bit} dc = 0",
-                  "  else",
-                  f"    alter vtrim{bit} dc = {supply:.6g}",
-                  "  end",
-                  f"  let rest = rest - {2 ** bit} * bit"]
-    lines += ["  op",
-              "  let vref_code$&code = v(vref)",
-              "  print vref_code$&code",
-              "  let code = code + 1",
-              "end",
-              ".endc",
-              ".end"]
+              f"tran {STEP_S:g} {stop:g} 0 {MAX_STEP_S:g}"]
+    for code in range(codes):
+        end = CODE_START_S + (code + 1) * DWELL_S
+        lines += [f"meas tran window{code} avg v(vref) from={end - WINDOW_S:g} to={end:g}",
+                  f"let vref_code{code} = window{code}",
+                  f"print vref_code{code}"]
+    lines += [".endc", ".end"]
 
     text = ngspice.run("\n".join(lines) + "\n", setup.folder, "trim", TIMEOUT_S)
-    _temperatures(text, 2 ** TRIM_BITS)
-    names = [f"vref_code{code}" for code in range(2 ** TRIM_BITS)]
+    _temperatures(text, 1)
+    names = [f"vref_code{code}" for code in range(codes)]
     values = ngspice.read_values(text, names)
     vrefs = {code: values[name] for code, name in enumerate(names)}
     return TrimSearch(vrefs, measure.nearest_code(vrefs, TARGET_V))
@@ -192,47 +214,40 @@ class DriftSweep:
     vrefs: np.ndarray
 
 
+def settled_vref(temp, supply, code, name):
+    # One wake from power-down at one temperature, VREF averaged over the end.
+    levels = code_levels(code, supply)
+    return [f"alter vsup dc = {supply:.6g}",
+            f"alter vpd pwl = [ 0 0 {PD_RELEASE_S:g} 0 {PD_RELEASE_S + EDGE_S:g} {supply:.6g} ]",
+            *[f"alter vtrim{bit} dc = {level:.6g}" for bit, level in levels.items()],
+            f"option temp = {temp:g}",
+            f"tran {STEP_S:g} {SETTLE_S:g} 0 {MAX_STEP_S:g}",
+            f"meas tran window_{name} avg v(vref) from={SETTLE_S - WINDOW_S:g} to={SETTLE_S:g}",
+            f"let {name} = window_{name}",
+            f"print {name}"]
+
+
 def drift_sweep(setup, search, supply):
-    # The circuit text equals that of the trim search, so that every mismatch
-    # draw repeats, and the supply moves to the corner's own only by alter.
-    lines = circuit(setup, "semper_bias drift sweep", TRIM_SUPPLY_V)
-    lines += [".control",
-              "set wr_singlescale",
-              "set wr_vecnames"]
-    lines += [f"alter vtrim{bit} dc = {level:.6g}" for bit, level in code_levels(search.code, TRIM_SUPPLY_V).items()]
-    lines += ["op",
-              "let vref_trim = v(vref)",
-              "print vref_trim",
-              f"alter vsup dc = {supply:.6g}",
-              f"alter vpd dc = {supply:.6g}"]
-    lines += [f"alter vtrim{bit} dc = {level:.6g}" for bit, level in code_levels(search.code, supply).items()]
-    lines += ["op",
-              "let vref_op = v(vref)",
-              "print vref_op",
-              f"dc temp {TRIM_TEMP_C:g} {TRIM_TEMP_C:g} 1",
-              "let vref_dc_room = v(vref)",
-              "print vref_dc_room",
-              f"dc temp {SWEEP_START_C} {SWEEP_STOP_C} {SWEEP_STEP_C}",
-              "wrdata drift.txt v(vref)",
-              ".endc",
-              ".end"]
-
-    table = setup.folder / "drift.txt"
-    table.unlink(missing_ok=True)
-    text = ngspice.run("\n".join(lines) + "\n", setup.folder, "drift", TIMEOUT_S)
-    _temperatures(text, 4)
-    values = ngspice.read_values(text, ["vref_trim", "vref_op", "vref_dc_room"])
-    sweep = ngspice.read_table(table, ["temp-sweep", "v(vref)"])
-
+    # Every temperature is its own wake from power-down, for the reason given
+    # in the trim search. The first run repeats the trim point, so that a
+    # different sample or code shows.
+    levels = {bit: f"dc {level:.6g}" for bit, level in code_levels(search.code, TRIM_SUPPLY_V).items()}
+    lines = circuit(setup, "semper_bias drift sweep", TRIM_SUPPLY_V, pd_release(TRIM_SUPPLY_V), levels)
     grid = np.arange(SWEEP_START_C, SWEEP_STOP_C + SWEEP_STEP_C / 2, SWEEP_STEP_C, dtype=float)
-    temps = sweep["temp-sweep"]
-    if temps.shape != grid.shape or np.max(np.abs(temps - grid)) > 1e-6:
-        raise BenchError(f"the sweep ran over {temps.tolist()} C, not {SWEEP_START_C} to {SWEEP_STOP_C} C in {SWEEP_STEP_C} K steps")
+    lines += [".control"]
+    lines += settled_vref(TRIM_TEMP_C, TRIM_SUPPLY_V, search.code, "vref_trim")
+    for index, temp in enumerate(grid):
+        lines += settled_vref(temp, supply, search.code, f"vref_temp{index}")
+    lines += [".endc", ".end"]
+
+    text = ngspice.run("\n".join(lines) + "\n", setup.folder, "drift", TIMEOUT_S)
+    found = [float(word) for word in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+    if len(found) != len(grid) + 1 or np.max(np.abs(np.array(found) - np.concatenate([[TRIM_TEMP_C], grid]))) > 1e-6:
+        raise BenchError(f"the runs were at {found} C, not {TRIM_TEMP_C:g} C and then {SWEEP_START_C} to {SWEEP_STOP_C} C")
+    names = ["vref_trim", *[f"vref_temp{index}" for index in range(len(grid))]]
+    values = ngspice.read_values(text, names)
 
     if abs(values["vref_trim"] - search.vrefs[search.code]) > SAME_POINT_V:
-        raise BenchError(f"VREF at code {search.code}, {TRIM_TEMP_C:g} C and {TRIM_SUPPLY_V:g} V is {values['vref_trim']:.9g} V "
+        raise BenchError(f"VREF at code {search.code}, {TRIM_TEMP_C:g} C and {TRIM_TEMP_C:g} V is {values['vref_trim']:.9g} V "
                          f"here and {search.vrefs[search.code]:.9g} V in the trim search, so the sample or the code differs")
-    if abs(values["vref_dc_room"] - values["vref_op"]) > SAME_POINT_V:
-        raise BenchError(f"the DC sweep gives {values['vref_dc_room']:.9g} V at {TRIM_TEMP_C:g} C, "
-                         f"the operating point {values['vref_op']:.9g} V")
-    return DriftSweep(temps, sweep["v(vref)"])
+    return DriftSweep(grid, np.array([values[f"vref_temp{index}"] for index in range(len(grid))]))

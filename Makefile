@@ -1,0 +1,87 @@
+# ==============================================================================
+# Makefile  Build, test and sign-off targets
+# ==============================================================================
+
+SHELL         := bash
+.SHELLFLAGS   := -eu -o pipefail -c
+.DEFAULT_GOAL := check
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+BUILD    := build
+VENV     := $(BUILD)/venv
+PYTHON   ?= $(VENV)/bin/python
+JOBS     ?=
+CORNER   ?= tt_27c_1v20
+
+CONFIGS  := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+CORES    := $(if $(JOBS),-j $(JOBS))
+
+.PHONY: check test rtl signoff wake clean
+
+# ------------------------------------------------------------------------------
+# Full check
+# ------------------------------------------------------------------------------
+check:
+	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory signoff
+
+# ------------------------------------------------------------------------------
+# Own tests
+# ------------------------------------------------------------------------------
+# A PYTHON given on the command line is used as it is, without the venv.
+test: rtl $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
+	$(PYTHON) -m pytest -q -o cache_dir=$(BUILD)/pytest_cache tests
+
+$(VENV)/.installed: requirements-test.txt
+	rm -rf $(VENV)
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements-test.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Control RTL
+# ------------------------------------------------------------------------------
+# Yosys's abc can hang when TERM is unset and TMPDIR is long, as under CI, so
+# synthesis is given /tmp.
+rtl:
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -o $(BUILD)/rtl/sb_ctrl.vvp rtl/sb_ctrl.sv
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/sb_ctrl_synth.log \
+	    -p "read_slang rtl/sb_ctrl.sv; synth -top sb_ctrl; check -assert"
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+# Every configuration is run even after a failure. A run counts only when the
+# last line of its output is a PASS or OPEN verdict.
+signoff:
+	@mkdir -p $(BUILD)/logs
+	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/" >&2; exit 1; }
+	@failed=""; \
+	for name in $(CONFIGS); do \
+	    log=$(BUILD)/logs/signoff_$$name.log; \
+	    verdict=""; \
+	    if signoff run $(CORES) signoff/$$name.toml 2>&1 | tee $$log; then \
+	        verdict=$$(tail -n 1 $$log); \
+	    fi; \
+	    case "$$verdict" in \
+	        "SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; \
+	        *) failed="$$failed $$name" ;; \
+	    esac; \
+	done; \
+	echo; \
+	echo "signoff/pending"; \
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no open rows)"; fi; \
+	if [ -n "$$failed" ]; then echo "not signed off:$$failed" >&2; exit 1; fi
+
+wake:
+	signoff sim $(CORES) signoff/semper_bias.toml wake --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Clean
+# ------------------------------------------------------------------------------
+clean:
+	rm -rf $(BUILD) .pytest_cache
+	find tools tests benches -name __pycache__ -type d -prune -exec rm -rf {} +
