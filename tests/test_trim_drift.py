@@ -41,8 +41,6 @@ def make_project(folder):
     (root / "cells").mkdir(parents=True)
     (root / "benches").mkdir()
     shutil.copy(CASES / "standin_semper_bias.sp", root / "cells" / "semper_bias.sp")
-    for name in ("dut_dc.inc", "nodeset.inc"):
-        shutil.copy(REPO / "benches" / name, root / "benches" / name)
     return root
 
 
@@ -100,9 +98,9 @@ def test_trim_finds_the_known_code(corner):
     assert 565 < found["vref_untrimmed_mv"] < 578
     assert 2.5 < found["step_max_lsb"] < 3.1
 
-    # The header asks for 85 C, and every operating point still ran at 27 C.
+    # The header asks for 85 C, and the trim transient still ran at 27 C.
     log = (folder / "trim.log").read_text()
-    assert re.findall(r"Doing analysis at TEMP = (\S+)", log) == ["27.000000"] * 32
+    assert re.findall(r"Doing analysis at TEMP = (\S+)", log) == ["27.000000"]
     assert float(re.search(r"(?m)^vref_code16 = (\S+)", log)[1]) * 1e3 == pytest.approx(found["vref_untrimmed_mv"], abs=1e-3)
 
 
@@ -133,7 +131,7 @@ def test_drift_of_the_standin(corner, vdd, error_low, error_high):
     assert found["code"] == KNOWN_CODE
     assert 1100 < found["ppm_per_c"] < 1350
     assert error_low < found["error_mv"] < error_high
-    assert (folder / "drift.txt").is_file()
+    assert (folder / "drift.log").is_file()
 
 
 def test_mismatch_sample_repeats_across_runs(corner):

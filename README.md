@@ -1,0 +1,90 @@
+# Semper-bias
+
+Semper-bias is a curvature-compensated, all-CMOS, current-mode 600 mV voltage reference macro for IHP SG13G2. It runs from a 1.2 V rail (1.08 to 1.32 V) over -40 to 85 C, has a power-down pin with fast wake and a 5-bit trim, and biases the laser driver and TIA of an optical-link transceiver. A 1:8 sg13_lv nMOS pair and a pMOS mirror form a PTAT and a CTAT current, a subthreshold translinear loop forms I_PTAT squared over I_REF to bias two replicas of M2 that feed R4 and R5 back into the core, and the reference current is copied into a trimmed rhigh R6.
+
+```
+ PD, TRIM[4:0] --> sb_ctrl --pd_buf, pdb, sh[4:0]------------------------+
+                                                                          |
+ VDD -+-> sb_mirror: pMOS legs on vg into a, b and VREF (k = 4), R1 to R5 |
+      |        ^ vg                                                       |
+      |    sb_ota: pMOS pair, folded onto pMOS loads, pMOS output on vg   |
+      |        ^ a, b                                                     |
+      +-> sb_core: M1 (8 units) and M2, replicas M6 and M7, translinear   |
+      |            PTAT-squared generator cascoded from VREF              |
+      +-> sb_startup: sense on vg, injector into tail, b and a vg pull-down,
+      |               power-down switches                                 |
+      +-> sb_trim: R6 base and binary segments shunted at the ground end <+
+                 VREF --> 5 pF load
+```
+
+## 1 Results
+
+The table below holds every figure of the specification that is measured so far. All come from one full run of `signoff run signoff/semper_bias.toml` (signoff 1.6c) on the schematic, with junction areas and estimated wire loads, since no layout exists yet. Accuracy and drift figures are after trim, untrimmed figures are at code 16. Open rows are listed in signoff/pending with their reasons.
+
+| row | limit | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 | state |
+|---|---|---|---|---|---|
+| wake from PD, after trim (us) | at most 25 | 16.0 | does not settle | 22.7 | open |
+| wake from supply ramp, after trim (us) | at most 25 | 20.6 | does not settle | 36.4 | open |
+| injector current once running (nA) | at most 1 | 3.7e-5 | no value | 7.8e-3 | open |
+| enabled supply current (uA) | at most 12, typical | 7.2 | | | met |
+| power-down current (nA) | at most 200 | 46 | no value | 297 | open |
+| VREF after trim (mV) | 598 to 602 | 600.0 | 599.0 | 599.3 | met |
+| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | 598.4 to 601.4 | | | met |
+| VREF before trim, mismatch sigma (mV) | reported | 19.7 | | | reported |
+| VREF before trim, no mismatch (mV) | 594 to 606, typical | 600.0 | | | met |
+| drift after trim (ppm/C) | at most 150 | 1094 | 853 | 1746 | open |
+| drift spread, mismatch sigma (ppm/C) | reported | 214 | | | reported |
+| largest VREF error over temperature, after trim (mV) | at most 18 | 52.4 | 48.8 | 83.7 | open |
+| phase margin (deg) | at least 50 | 70.0 | 94.8 | 67.3 | met |
+| PSRR at 10 kHz (dB) | at least 30 | 43.4 | 4.8 | 44.8 | open |
+| PSRR at 1 MHz (dB) | stretch, at least 20 | 27.7 | 22.3 | 28.4 | met |
+| start-up yield over 30 mismatch samples | 1 | 1.0 | | | met |
+| model agreement, logic bench, reset test, flow | | not built | | | open |
+
+The PSRR figure at ss_m40c_1v08 comes from an operating point that ngspice reached only through its transient fallback, and is not trusted. The whole CI run took about 5 minutes on 8 cores for `signoff run` and about 1 minute for the project's own tests.
+
+## 2 Pins
+
+The macro's pins are listed below.
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground |
+| PD | input | power-down, active high; VREF is tied to VSS and every current stops |
+| TRIM4 to TRIM0 | input | trim code, VREF rises with the code, 0.5 % (about 3 mV) per step |
+| VREF | output | 600 mV after trim, for a 5 pF load |
+
+## 3 Blocks
+
+Each block is one hand-written SPICE subcircuit in cells/, and the top level is cells/semper_bias.sp. The ports below extend the plan where a block needed more.
+
+| block | ports | added to the plan |
+|---|---|---|
+| sb_ctrl | VDD VSS PD TRIM4..TRIM0 pd_buf pdb sh4..sh0 | pd is named pd_buf, because ngspice folds PD and pd together |
+| sb_startup | VDD VSS pd pdb vg tail b o1 nb d1 pp p4 gin nr g3 r4 r5 VREF | every gate that power-down ties |
+| sb_ota | VDD VSS inp inn vg out tail o1 nb | out (opened by the loop bench), o1 and nb for power-down |
+| sb_mirror | VDD VSS vg a b d1 r4 r5 out | none |
+| sb_core | VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 ref | translinear nodes for power-down, ref for the cascodes |
+| sb_trim | out VSS VDD sh4..sh0 | none |
+| semper_bias_open | the macro's pins, drive, vg | the macro with the OTA output brought out for the loop bench |
+
+sb_ctrl has synthesisable RTL in rtl/sb_ctrl.sv. Its SPICE netlist of kit standard cells is hand-written, as are all cells except the base of sb_trim, whose unit lines were typed out by a shell loop and now stand as one device.
+
+## 4 Use
+
+The project needs the sign-off command `signoff`, installed on the machine, and ngspice, Icarus Verilog and Yosys with the IHP SG13G2 PDK under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+
+The main job, the whole-circuit wake bench at typical, prints the final VREF and the wake times:
+
+    make wake
+
+The tests and the sign-off, as CI runs them:
+
+    make check
+
+`make test` runs only the project's own tests (the measurement code in tools/semper and the RTL build).
+
+## 5 Documents
+
+doc/design_review.rst keeps the review of the plan and the cases found later, with their fixes and the runs that cover them. doc/notes/ keeps one note for every design failure met, with its cause and fix.
