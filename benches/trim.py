@@ -8,25 +8,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from semper import harness, measure, ngspice  # noqa: E402
+from semper import harness, measure  # noqa: E402
 
 
-def main():
+def figures():
     setup = harness.setup_from_environment()
     search = harness.trim_search(setup)
-    figures = {
+    return {
         "vref_untrimmed_mv": search.vrefs[harness.MIDDLE_CODE] * 1e3,
         "vref_trimmed_mv":   search.vrefs[search.code] * 1e3,
         "code":              search.code,
         "step_max_lsb":      measure.step_max_lsb(search.vrefs, harness.MIDDLE_CODE),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (harness.BenchError, measure.MeasureError, ngspice.SimulationError) as error:
-        print(f"Error: trim bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    harness.report("trim", figures)

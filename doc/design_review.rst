@@ -19,7 +19,7 @@ The plan of the macro was reviewed by reading alone, against the specification a
      - serious
      - The OTA output is a pMOS common source (xmoa to xmod in sb_ota) whose Miller capacitor returns to o1, a node held by pMOS loads, so vg follows VDD above the dominant pole. The output leg is not cascoded, because at ss, 1.08 V and code 31 only about 0.43 V is left across it. Its 10 um channel keeps the supply term small instead. The first rejection run gave 27.8 dB at 10 kHz at typical. The drains of the translinear follower and output device followed VDD, and drain-induced barrier lowering moved the correction current. Cascodes biased from VREF and 4 um channels in the translinear loop fixed it.
      - Locked row psrr_10k at every corner, project row psrr_operating_point.
-     - Met at typical with 43.9 dB at 10 kHz and 27.5 dB at 1 MHz (tt_27c_1v20, ``signoff sim signoff/semper_bias.toml psrr``). Slow and fast corners not run yet.
+     - Open. The full schematic run of signoff/semper_bias.toml gave 43.4 dB at 10 kHz at tt_27c_1v20 and 44.8 dB at ff_85c_1v32, and 4.8 dB at ss_m40c_1v08, where the operating point was reached only through ngspice's transient fallback.
    * - R2
      - After PD falls, a and b both sit at 0 V and R2 = R3 keeps them equal. An injector that feeds only the OTA tail then leaves the direction of vg to the sign of the random offset, and with the wrong sign the core never starts. The wake bench has no mismatch and cannot show it.
      - serious
@@ -31,37 +31,37 @@ The plan of the macro was reviewed by reading alone, against the specification a
      - serious
      - A sense copy of 1/8 of a mirror unit (xmss) against a leaker stack of about 80 nA sets the release near 0.75 of the settled branch current at typical by design. An inverter and a NAND with pdb square the decision. A weak NAND pull-up fades the injectors out over about 3 us, because a sudden release made the core fall back and hiccup.
      - ``wake.release_ua`` (printed), locked row startup_release, the startup mismatch run.
-     - Open against the plan's target of 0.6 to 0.9. The wake bench at typical gave release_ua = 0.086 uA of M2 current against a settled M2 current near 0.166 uA, a ratio of about 0.52. Corners not run yet.
+     - Open against the plan's target of 0.6 to 0.9. The wake bench at typical gave release_ua = 0.086 uA of M2 current against a settled M2 current near 0.166 uA, a ratio of about 0.52. The slow corner does not release (see R6), the fast corner gave 0.029 uA in the full schematic run.
    * - R4
      - With gains solved from the linearized core, and the a to b legs counted, the untrimmed sigma of the plan's budget came to 8 mV. At ff a -3 sigma sample then reads 552 mV at code 16, and code 31 reaches only 593 mV.
      - serious
      - Pair units 2u/12u (24 um2), OTA input pair 8u/5u, mirror legs 4u/10u (40 um2).
      - Locked rows untrimmed_sigma and accuracy_mismatch.
-     - Open. The startup mismatch run at typical gave a VREF sigma near 20 mV at code 16 (30 seeds), far above the budget of 5.5 mV. The dominant contributors are not yet identified.
+     - Open. The full schematic run gave an untrimmed sigma of 19.7 mV at code 16 over 30 seeds, far above the budget of 5.5 mV. Every sample still trimmed to 598.4 to 601.4 mV, so accuracy_mismatch is met, but the dominant contributors are not yet identified.
    * - R5
      - The 15 to 16 step is one LSB plus three switch on-resistances (3.9 mV), which leaves 0.05 mV of the 2 mV band. Segment mismatch adds 0.6 to 1 mV of step sigma, so a sample whose target lies in that step passes or fails by its seed.
      - serious
      - Every segment of sb_trim runs through an always-on dummy switch equal to its shunt, so the on-resistance cancels. Segments carry 21 um2 of rhigh per LSB, built from a 5.5 um x 7.84 um unit.
      - Locked row accuracy_mismatch, ``trim.step_max_lsb``, and the block bench trim_steps outside sign-off.
-     - Met at typical on the block. The block bench gave steps of 0.981 to 1.004 LSB at tt, 0.979 to 1.003 LSB at ss and -40 C, and 0.921 to 1.016 LSB at ff and 85 C, where shunt leakage of about 5 nA lowers the carry step. A 100-seed mismatch run of that bench at tt gave the 15 to 16 step a sigma of 0.054 LSB. The whole-circuit trim run is not run yet.
+     - Met at typical on the block. The block bench gave steps of 0.981 to 1.004 LSB at tt, 0.979 to 1.003 LSB at ss and -40 C, and 0.921 to 1.016 LSB at ff and 85 C, where shunt leakage of about 5 nA lowers the carry step. A 100-seed mismatch run of that bench at tt gave the 15 to 16 step a sigma of 0.054 LSB. In the full schematic run every corner and all 30 mismatch samples trimmed to within 2 mV of 600 mV.
    * - R6
      - At the slow corner R6 grows by 1.56 (code 31, wcs, -40 C). With the slew left to the OTA, the wake then takes 30 to 35 us.
      - moderate
      - The loop crosses near 73 kHz at typical with a 5 pF Miller capacitor. That is below the 250 kHz the plan asked, because the d1 and vg poles sit near 300 kHz. The tail injection was cut to 60 nA, because a larger tail current raised the OTA transconductance during start-up and made the loop ring.
      - Locked rows wake_pd and wake_ramp at every corner.
-     - Met at typical with ramp_us = 21.0 and pd_us = 16.2 against the specification's 25 us. ss_m40c_1v08 not run yet and at risk.
+     - Open. The full schematic run gave ramp_us = 20.6 and pd_us = 16.0 at tt_27c_1v20 and 36.4 and 22.7 at ff_85c_1v32, and at ss_m40c_1v08 the wake does not settle because the injector stays half on when cold.
    * - R7
      - Core poles at three times f_u, a Miller zero near 1.8 f_u and a vg pole from 3 to 4 pF of mirror gates leave 8 to 35 degrees of phase margin.
      - moderate
      - The Miller capacitor is about 5 pF (cap_cmim, 58 um x 58 um) with an rhigh nulling resistor of about 200 kOhm. The first cut with 1 pF had a negative phase margin. The output sink was first biased from vg, which closed a second, positive loop. It held the loop gain near 0 dB from 100 to 400 kHz, and the loop rang for 10 us after a kick although the phase margin read 80 degrees. The bias leg is now degenerated and the output device runs wide.
      - Locked row stability at every corner, through the loop bench (Middlebrook double injection at the OTA output).
-     - Met at typical with 70 degrees and f_u of 73 kHz.
+     - Met at every corner in the full schematic run: 70.0 degrees at tt_27c_1v20, 94.8 at ss_m40c_1v08, 67.3 at ff_85c_1v32.
    * - R8
      - If the offset raises vg, ngspice can converge on the zero state. VREF is then 0 V and couples to VDD only through a junction, and an AC bench reads about 60 dB of rejection and passes.
      - moderate
      - Every AC and DC bench includes one nodeset file covering vg, a, b, d1 and the internal nodes. The loop and psrr benches print vref_op_mv.
      - Project rows loop_operating_point and psrr_operating_point, 558 to 652 mV.
-     - Met at typical (601.2 mV).
+     - Met at every corner in the full schematic run (600.0 mV at typical).
    * - C1
      - A core left dead after PD falls holds VREF at its own final value of zero. The settling rows wake_pd and wake_ramp can then pass although the core never started.
      - serious
@@ -73,7 +73,7 @@ The plan of the macro was reviewed by reading alone, against the specification a
      - serious
      - A third injector leg (xmik, xmkd and xmkp in sb_startup) sinks about 0.4 uA from vg until release.
      - Locked rows wake_pd and wake_ramp, project rows wake_final and startup_yield.
-     - Fixed. Slow-corner timing not run yet.
+     - Fixed. At ss_m40c_1v08 the wake still does not settle, for the release reason of R3.
    * - C3
      - A process corner can move the untrimmed VREF at code 16 far enough that mismatch then pushes samples out of the trim range, and no row held the process shift on its own.
      - moderate

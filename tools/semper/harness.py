@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import dataclasses
+import sys
 import os
 import re
 from pathlib import Path
@@ -251,3 +252,19 @@ def drift_sweep(setup, search, supply):
         raise BenchError(f"VREF at code {search.code}, {TRIM_TEMP_C:g} C and {TRIM_TEMP_C:g} V is {values['vref_trim']:.9g} V "
                          f"here and {search.vrefs[search.code]:.9g} V in the trim search, so the sample or the code differs")
     return DriftSweep(grid, np.array([values[f"vref_temp{index}"] for index in range(len(grid))]))
+
+
+# ------------------------------------------------------------------------------
+# Bench entry
+# ------------------------------------------------------------------------------
+
+def report(bench, figures_of):
+    # Figures go to stdout as 'name = value'; any failure exits non-zero, so
+    # that signoff counts the run as failed.
+    try:
+        figures = figures_of()
+    except (BenchError, measure.MeasureError, ngspice.SimulationError) as error:
+        print(f"Error: {bench} bench: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")

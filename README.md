@@ -41,7 +41,7 @@ The table below holds every figure of the specification that is measured so far.
 | start-up yield over 30 mismatch samples | 1 | 1.0 | | | met |
 | model agreement, logic bench, reset test, flow | | not built | | | open |
 
-The PSRR figure at ss_m40c_1v08 comes from an operating point that ngspice reached only through its transient fallback, and is not trusted. The whole CI run took about 5 minutes on 8 cores for `signoff run` and about 1 minute for the project's own tests.
+The PSRR figure at ss_m40c_1v08 comes from an operating point that ngspice reached only through its transient fallback, and is not trusted. One pass of .ci/run on a fresh clone took 323 s on 8 cores, of which the sign-off took 275 s and the project's own tests 41 s.
 
 ## 2 Pins
 
