@@ -18,7 +18,7 @@ CORNER   ?= tt_27c_1v20
 CONFIGS  := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 CORES    := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: check test rtl signoff wake clean
+.PHONY: check test rtl signoff wake nodeset clean
 
 # ------------------------------------------------------------------------------
 # Full check
@@ -78,6 +78,17 @@ signoff:
 
 wake:
 	signoff sim $(CORES) signoff/semper_bias.toml wake --corner $(CORNER)
+
+# The operating-point hints come from the slow corner, where Newton is hardest
+# to start; from there the operating point converges at every locked corner.
+NODESET_CORNER := ss_m40c_1v08
+# Only the deck that signoff writes is used: the rows it prints are not judged
+# here, so its exit code is not either.
+nodeset:
+	mkdir -p $(BUILD)/logs
+	signoff sim signoff/semper_bias.toml wake --corner $(NODESET_CORNER) > $(BUILD)/logs/nodeset_wake.log 2>&1 || true
+	python3 tools/semper/nodeset.py \
+	    $(BUILD)/signoff/semper_bias.sim.wake/spec/wake/$(NODESET_CORNER)/run.sp benches/nodeset.inc
 
 # ------------------------------------------------------------------------------
 # Clean

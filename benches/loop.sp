@@ -1,7 +1,7 @@
 * ==============================================================================
 * loop.sp  OTA loop gain, opened at the OTA output
 * ==============================================================================
-.param vdd=1.2
+* {vdd} is the supply of the corner, which signoff sets.
 
 * ------------------------------------------------------------------------------
 * Supply and drivers, code 16
@@ -25,14 +25,19 @@ xt0    t0    t0_in vdd 0 sg13g2_inv_1
 * Macro opened between OTA output (drive) and mirror gate (vg)
 * ------------------------------------------------------------------------------
 * Middlebrook double injection: a voltage probe in series and a current probe
-* into the driving side, each run alone. Both are zero at DC.
-xdut   vdd 0 pd t4 t3 t2 t1 t0 vref drive vg semper_bias_open
-cload  vref  0  5p
+* into the driving side, each run alone. Both are zero at DC. The opened macro
+* sits in a wrapper with the probes, so that its nodes carry the same names as
+* in the closed macro and the shared operating-point hints reach them.
+.subckt loop_dut VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF
+xopen  VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF drive vg semper_bias_open
 vprobe vg    drive dc 0 ac 0
-iprobe 0     drive dc 0 ac 0
+iprobe VSS   drive dc 0 ac 0
+.ends loop_dut
+
+xdut   vdd 0 pd t4 t3 t2 t1 t0 vref loop_dut
+cload  vref  0  5p
 .include ../cells/semper_bias.sp
-.nodeset v(vg)=0.65 v(xdut.a)=0.25 v(xdut.b)=0.25 v(xdut.d1)=0.16
-.nodeset v(xdut.o1)=0.8 v(xdut.nb)=0.27
+.include nodeset.inc
 
 .control
 op
@@ -40,16 +45,16 @@ let vref_op_mv = 1000 * v(vref)
 print vref_op_mv
 
 * voltage injection
-alter vprobe acmag=1
-alter iprobe acmag=0
+alter v.xdut.vprobe acmag=1
+alter i.xdut.iprobe acmag=0
 ac dec 40 10 100meg
-let tv = -v(drive) / v(vg)
+let tv = -v(xdut.drive) / v(xdut.vg)
 
 * current injection
-alter vprobe acmag=0
-alter iprobe acmag=1
+alter v.xdut.vprobe acmag=0
+alter i.xdut.iprobe acmag=1
 ac dec 40 10 100meg
-let iload = -i(vprobe)
+let iload = -i(v.xdut.vprobe)
 let ti = -(iload - 1) / iload
 
 * loop gain

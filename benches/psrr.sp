@@ -1,7 +1,7 @@
 * ==============================================================================
 * psrr.sp  Supply rejection at VREF with a 5 pF load
 * ==============================================================================
-.param vdd=1.2
+* {vdd} is the supply of the corner, which signoff sets.
 
 * ------------------------------------------------------------------------------
 * Supply with its AC stimulus, through 10 Ohm

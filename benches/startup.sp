@@ -1,7 +1,7 @@
 * ==============================================================================
 * startup.sp  Wake from PD alone, short enough for the mismatch run
 * ==============================================================================
-.param vdd=1.2
+* {vdd} is the supply of the corner, which signoff sets.
 
 * ------------------------------------------------------------------------------
 * Supply and drivers, code 16, PD falls at 5 us

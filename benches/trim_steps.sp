@@ -2,7 +2,8 @@
 * trim_steps.sp  R6 against trim code, all 32 codes
 * ==============================================================================
 
-.param vdd = 1.2
+* Like the sign-off decks, it takes the models and {vdd} from the corner it is
+* run at; it is a block bench and is not in the sign-off configuration.
 
 * ------------------------------------------------------------------------------
 * Supply and pin drivers

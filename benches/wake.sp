@@ -1,7 +1,7 @@
 * ==============================================================================
 * wake.sp  Whole-circuit wake from a supply ramp and from PD
 * ==============================================================================
-.param vdd=1.2
+* {vdd} is the supply of the corner, which signoff sets.
 
 * ------------------------------------------------------------------------------
 * Supply, 1 us ramp, through its source resistance

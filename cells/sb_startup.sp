@@ -6,20 +6,30 @@
 * ------------------------------------------------------------------------------
 * Release sense
 * ------------------------------------------------------------------------------
-* The sense copy settles near 0.1 uA and the leaker stack draws about 0.08 uA,
-* so sen flips to VDD at roughly 0.75 of the settled branch current. sen is held
-* low in power-down, so injection starts at the PD edge without waiting for the
-* leaker. The leaker gates sit on VDD and a small switch cuts the stack, because
-* their large gate area would couple the pdb edge straight into sen. An inverter and a NAND with pdb square the flip, because an injector
-* left half on holds the core below its operating point and stretches the wake.
+* The sense copy is 1/8 of a mirror unit. The leaker copies (VDD - VGS) / R
+* from its own resistor leg, so that it follows the core current over the
+* resistor corners and temperature; a leaker set by its own gate drive stayed
+* above the sense at ss and -40 C and never released. With both leaker halves
+* on, sen flips to VDD at 0.74 of the settled current at tt, 0.84 at ss and
+* -40 C and 0.64 at ff and 85 C. Once sen is high, one half is cut, so the
+* injectors come back only if the core falls under about 0.4 of its current:
+* without this hysteresis the dip while the injectors faded out re-armed them
+* and the core relaxed with a 3 to 10 us period at ss and -40 C. sen is held
+* low in power-down, so injection starts at the PD edge. An inverter and a
+* NAND with pdb square the flip, because an injector left half on holds the
+* core below its operating point. The NAND pulls up weakly, so the injectors
+* fade out over a few us: a sudden release dropped the pull-down under the
+* OTA faster than its loop could follow, and the core fell back to zero.
 xmss   sen  vg   VDD  VDD sg13_lv_pmos w=1u l=20u    $ 1/8 of a mirror unit
-xmlk1  sen  VDD  lk1  VSS sg13_lv_nmos w=0.2u l=120u $ leaker stack
-xmlk2  lk1  VDD  lk2  VSS sg13_lv_nmos w=0.2u l=120u
-xmlk3  lk2  VDD  lk3  VSS sg13_lv_nmos w=0.2u l=120u
-xmlks  lk3  pdb  VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ cuts the leaker in power-down
+xslb   lbt  pd   VDD  VDD sg13_lv_pmos w=1u l=0.5u   $ leaker leg off in power-down
+xrlb   lbt  lg   VSS rhigh w=0.5u l=1350u            $ about 4 MOhm
+xmlg   lg   lg   VSS  VSS sg13_lv_nmos w=1u l=4u     $ leaker master, about 0.2 uA
+xmlka  sen  lg   VSS  VSS sg13_lv_nmos w=1u l=38u    $ leaker half, always on
+xmlkb  sen  lg   lks  VSS sg13_lv_nmos w=1u l=38u    $ leaker half, off once released
+xmlks  lks  senb VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ hysteresis switch
 xmi1p  senb sen  VDD  VDD sg13_lv_pmos w=0.3u l=2u   $ long channels limit the
 xmi1n  senb sen  VSS  VSS sg13_lv_nmos w=0.3u l=2u   $ crowbar current while sen
-xmi2p  inj  senb VDD  VDD sg13_lv_pmos w=0.15u l=40u $ weak pull-up, about 3 us
+xmi2p  inj  senb VDD  VDD sg13_lv_pmos w=0.15u l=15u $ weak pull-up, slow fade
 xmi3p  inj  pdb  VDD  VDD sg13_lv_pmos w=0.3u l=2u   $ NAND with pdb, injectors
 xmi2n  inj  senb nd   VSS sg13_lv_nmos w=0.3u l=2u   $ off in power-down
 xmi3n  nd   pdb  VSS  VSS sg13_lv_nmos w=0.3u l=2u
@@ -28,11 +38,11 @@ xmi3n  nd   pdb  VSS  VSS sg13_lv_nmos w=0.3u l=2u
 * Injector legs
 * ------------------------------------------------------------------------------
 * All three legs conduct while inj is low and stop once the core runs. The b
-* leg steers the OTA whatever the sign of its offset, the tail leg sets the
-* slew of vg, and the pull-down leg discharges vg, which the pMOS output
-* stage of the OTA can only raise.
-xmit   tail inj  VDD  VDD sg13_lv_pmos w=0.15u l=100u $ into the OTA tail, about 60 nA
-xmib   b    inj  VDD  VDD sg13_lv_pmos w=0.15u l=100u $ into node b, about 60 nA
+* leg steers the OTA whatever the sign of its offset, the tail leg biases the
+* OTA before the mirror conducts, and the pull-down leg discharges vg, which
+* the pMOS output stage of the OTA can only raise.
+xmit   tail inj  VDD  VDD sg13_lv_pmos w=0.15u l=100u $ into the OTA tail, 44 to 68 nA
+xmib   b    inj  VDD  VDD sg13_lv_pmos w=0.2u l=100u  $ into node b, 57 nA at ss and -40 C
 xmik   kd   inj  VDD  VDD sg13_lv_pmos w=0.2u l=16u  $ pull-down bias
 xmkd   kd   kd   VSS  VSS sg13_lv_nmos w=1u l=2u     $ pull-down master
 xmkp   vg   kd   VSS  VSS sg13_lv_nmos w=1u l=2u     $ sinks about 0.4 uA from vg

@@ -19,19 +19,19 @@ The plan of the macro was reviewed by reading alone, against the specification a
      - serious
      - The OTA output is a pMOS common source (xmoa to xmod in sb_ota) whose Miller capacitor returns to o1, a node held by pMOS loads, so vg follows VDD above the dominant pole. The output leg is not cascoded, because at ss, 1.08 V and code 31 only about 0.43 V is left across it. Its 10 um channel keeps the supply term small instead. The first rejection run gave 27.8 dB at 10 kHz at typical. The drains of the translinear follower and output device followed VDD, and drain-induced barrier lowering moved the correction current. Cascodes biased from VREF and 4 um channels in the translinear loop fixed it.
      - Locked row psrr_10k at every corner, project row psrr_operating_point.
-     - Open. The full schematic run of signoff/semper_bias.toml gave 43.4 dB at 10 kHz at tt_27c_1v20 and 44.8 dB at ff_85c_1v32, and 4.8 dB at ss_m40c_1v08, where the operating point was reached only through ngspice's transient fallback.
+     - Met at every corner. The full schematic run of signoff/semper_bias.toml gave 43.5 dB at 10 kHz at tt_27c_1v20, 45.2 dB at ss_m40c_1v08 and 44.8 dB at ff_85c_1v32. An earlier 4.8 dB at the slow corner came from an operating point that ngspice reached only through its transient fallback (see R8).
    * - R2
      - After PD falls, a and b both sit at 0 V and R2 = R3 keeps them equal. An injector that feeds only the OTA tail then leaves the direction of vg to the sign of the random offset, and with the wrong sign the core never starts. The wake bench has no mismatch and cannot show it.
      - serious
-     - Injector legs source about 60 nA into the OTA tail (xmit) and about 60 nA into node b (xmib), so b rises while a stays at ground and the OTA is steered whatever its offset. A third leg pulls vg down with about 0.4 uA (see C2).
+     - Injector legs source 44 to 68 nA into the OTA tail (xmit) and 57 nA (ss, -40 C) to 91 nA (ff, 85 C) into node b (xmib), so b rises while a stays at ground and the OTA is steered whatever its offset. A third leg pulls vg down with about 0.4 uA (see C2).
      - Project bench startup, wake from PD over 30 fixed mismatch seeds at typical, held by project row startup_yield at a minimum of 1.
-     - Met at typical. 30 of 30 samples started, 14.0 to 18.5 us after the PD edge (tt_27c_1v20). The run at ss_m40c_1v08 and ff_85c_1v32 outside CI is not run yet.
+     - Met at typical. 30 of 30 samples started, 13.9 to 18.6 us after the PD edge (tt_27c_1v20). The run at ss_m40c_1v08 and ff_85c_1v32 outside CI is not run yet, and the drift bench's mismatch run shows a cold failure of the same kind (see R3).
    * - R3
      - When the offset raises vg, the core has three equilibria, and the unstable one can lie near 44 % of the operating current at ss and -40 C. An injector that releases below that point lets the core fall back to zero, and the macro hiccups.
      - serious
-     - A sense copy of 1/8 of a mirror unit (xmss) against a leaker stack of about 80 nA sets the release near 0.75 of the settled branch current at typical by design. An inverter and a NAND with pdb square the decision. A weak NAND pull-up fades the injectors out over about 3 us, because a sudden release made the core fall back and hiccup.
+     - A sense copy of 1/8 of a mirror unit (xmss) against a leaker that copies (VDD - VGS) / R from its own rhigh leg, so that it follows the core over resistor corners and temperature. An inverter and a NAND with pdb square the decision, a weak NAND pull-up fades the injectors out, and half of the leaker is cut once released, so the injectors re-arm only under about 0.4 of the settled current.
      - ``wake.release_ua`` (printed), locked row startup_release, the startup mismatch run.
-     - Open against the plan's target of 0.6 to 0.9. The wake bench at typical gave release_ua = 0.086 uA of M2 current against a settled M2 current near 0.166 uA, a ratio of about 0.52. The slow corner does not release (see R6), the fast corner gave 0.029 uA in the full schematic run.
+     - Met without mismatch, open with it. With the sense node held at 0.5 V in the settled macro, the release sits at 0.74 (tt), 0.84 (ss, -40 C) and 0.64 (ff, 85 C) of the settled current, and the wake settles at every corner. In the drift bench's mismatch run at tt, 2 of 30 samples stall at -40 C in a state near half the current, where M1 and M2 are off and the core has no gain, between the re-arm and release points (cold false-state note); the startup mismatch run at the cold corners stays pending.
    * - R4
      - With gains solved from the linearized core, and the a to b legs counted, the untrimmed sigma of the plan's budget came to 8 mV. At ff a -3 sigma sample then reads 552 mV at code 16, and code 31 reaches only 593 mV.
      - serious
@@ -49,37 +49,37 @@ The plan of the macro was reviewed by reading alone, against the specification a
      - moderate
      - The loop crosses near 73 kHz at typical with a 5 pF Miller capacitor. That is below the 250 kHz the plan asked, because the d1 and vg poles sit near 300 kHz. The tail injection was cut to 60 nA, because a larger tail current raised the OTA transconductance during start-up and made the loop ring.
      - Locked rows wake_pd and wake_ramp at every corner.
-     - Open. The full schematic run gave ramp_us = 20.6 and pd_us = 16.0 at tt_27c_1v20 and 36.4 and 22.7 at ff_85c_1v32, and at ss_m40c_1v08 the wake does not settle because the injector stays half on when cold.
+     - Met by the wake rows, not by the plan's f_u. The full schematic run gave ramp_us and pd_us of 17.1 and 15.4 at tt_27c_1v20, 21.1 and 19.3 at ss_m40c_1v08 and 16.0 and 14.6 at ff_85c_1v32, against 25 us. The loop bench put f_u at 75 kHz (tt), 108 kHz (ss) and 70 kHz (ff), below the plan's 250 kHz; the injectors carry the slew instead.
    * - R7
      - Core poles at three times f_u, a Miller zero near 1.8 f_u and a vg pole from 3 to 4 pF of mirror gates leave 8 to 35 degrees of phase margin.
      - moderate
      - The Miller capacitor is about 5 pF (cap_cmim, 58 um x 58 um) with an rhigh nulling resistor of about 200 kOhm. The first cut with 1 pF had a negative phase margin. The output sink was first biased from vg, which closed a second, positive loop. It held the loop gain near 0 dB from 100 to 400 kHz, and the loop rang for 10 us after a kick although the phase margin read 80 degrees. The bias leg is now degenerated and the output device runs wide.
      - Locked row stability at every corner, through the loop bench (Middlebrook double injection at the OTA output).
-     - Met at every corner in the full schematic run: 70.0 degrees at tt_27c_1v20, 94.8 at ss_m40c_1v08, 67.3 at ff_85c_1v32.
+     - Met at every corner in the full schematic run: 70.1 degrees at tt_27c_1v20, 73.9 at ss_m40c_1v08, 67.3 at ff_85c_1v32.
    * - R8
      - If the offset raises vg, ngspice can converge on the zero state. VREF is then 0 V and couples to VDD only through a junction, and an AC bench reads about 60 dB of rejection and passes.
      - moderate
-     - Every AC and DC bench includes one nodeset file covering vg, a, b, d1 and the internal nodes. The loop and psrr benches print vref_op_mv.
+     - Every AC and DC bench includes one nodeset file, generated from every node of the macro at the end of a settled transient at ss_m40c_1v08; hints for the main nodes alone did not converge at the slow corner. The loop and psrr benches print vref_op_mv, and the wake bench compares its final values with its operating point.
      - Project rows loop_operating_point and psrr_operating_point, 558 to 652 mV.
-     - Met at every corner in the full schematic run (600.0 mV at typical).
+     - Met at every corner in the full schematic run: 600.0 mV (tt), 628.7 mV (ss) and 637.4 mV (ff) in both benches.
    * - C1
      - A core left dead after PD falls holds VREF at its own final value of zero. The settling rows wake_pd and wake_ramp can then pass although the core never started.
      - serious
      - The wake bench also takes VREF at the enabled operating point and prints final_error_pct, the larger deviation of the two final values from it. startup_yield is gated at a minimum of 1.
      - Project row wake_final (0.5 %) at every corner, project row startup_yield.
-     - Fixed.
+     - Fixed. final_error_pct is at most 4e-5 % at every corner in the full schematic run.
    * - C2
      - The pMOS common-source output of the OTA can only raise vg, and nothing else pulls vg down from VDD after PD falls.
      - serious
      - A third injector leg (xmik, xmkd and xmkp in sb_startup) sinks about 0.4 uA from vg until release.
      - Locked rows wake_pd and wake_ramp, project rows wake_final and startup_yield.
-     - Fixed. At ss_m40c_1v08 the wake still does not settle, for the release reason of R3.
+     - Fixed. The wake settles at every corner in the full schematic run (see R6).
    * - C3
      - A process corner can move the untrimmed VREF at code 16 far enough that mismatch then pushes samples out of the trim range, and no row held the process shift on its own.
      - moderate
      - Project row trim_centre holds VREF at code 16 without mismatch to 575 to 635 mV at every process corner.
      - Project row trim_centre.
-     - Row added. The crossed resistor corners (ss with res bcs, ff with res wcs) are not among the configuration's corners and are not run yet.
+     - Row added and met: 600.0 mV (tt), 626.8 mV (ss) and 590.5 mV (ff) in the full schematic run. The crossed resistor corners (ss with res bcs, ff with res wcs) are not among the configuration's corners and are not run yet. Beside the process shift, the untrimmed mismatch sigma of 19.1 mV (R4, open) is far over its budget: at ff a sample below 556.3 mV, 1.8 sigma under 590.5 mV, cannot reach 598 mV, so about 4 % of such dies would not trim; the mismatch run covers only typical.
    * - C4
      - The plan left the OTA output open between a pMOS common source and a stage that drives a pMOS diode mastering the mirror.
      - moderate

@@ -23,25 +23,29 @@ The table below holds every figure of the specification that is measured so far.
 
 | row | limit | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 | state |
 |---|---|---|---|---|---|
-| wake from PD, after trim (us) | at most 25 | 16.0 | does not settle | 22.7 | open |
-| wake from supply ramp, after trim (us) | at most 25 | 20.6 | does not settle | 36.4 | open |
-| injector current once running (nA) | at most 1 | 3.7e-5 | no value | 7.8e-3 | open |
-| enabled supply current (uA) | at most 12, typical | 7.2 | | | met |
-| power-down current (nA) | at most 200 | 46 | no value | 297 | open |
+| wake from PD, after trim (us) | at most 25 | 15.4 | 19.3 | 14.6 | met |
+| wake from supply ramp, after trim (us) | at most 25 | 17.1 | 21.1 | 16.0 | met |
+| injector current once running (nA) | at most 1 | 3.8e-5 | 2.2e-8 | 6.2e-3 | met |
+| enabled supply current (uA) | at most 12, typical | 7.4 | | | met |
+| power-down current (nA) | at most 200 | 6.6 | 0.7 | 129 | met |
+| final VREF of both wakes against the DC value (%) | at most 0.5 | 1.8e-6 | 4.1e-5 | 2.4e-5 | met |
 | VREF after trim (mV) | 598 to 602 | 600.0 | 599.0 | 599.3 | met |
-| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | 598.4 to 601.4 | | | met |
-| VREF before trim, mismatch sigma (mV) | reported | 19.7 | | | reported |
+| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | 598.6 to 601.4 | | | met |
+| VREF before trim, mismatch sigma (mV) | reported | 19.1 | | | reported |
 | VREF before trim, no mismatch (mV) | 594 to 606, typical | 600.0 | | | met |
-| drift after trim (ppm/C) | at most 150 | 1094 | 853 | 1746 | open |
-| drift spread, mismatch sigma (ppm/C) | reported | 214 | | | reported |
-| largest VREF error over temperature, after trim (mV) | at most 18 | 52.4 | 48.8 | 83.7 | open |
-| phase margin (deg) | at least 50 | 70.0 | 94.8 | 67.3 | met |
-| PSRR at 10 kHz (dB) | at least 30 | 43.4 | 4.8 | 44.8 | open |
-| PSRR at 1 MHz (dB) | stretch, at least 20 | 27.7 | 22.3 | 28.4 | met |
+| VREF before trim, no mismatch, trim room (mV) | 575 to 635 | 600.0 | 626.8 | 590.5 | met |
+| drift after trim (ppm/C) | at most 150 | 517 | 237 | 994 | open |
+| drift after trim (ppm/C) | stretch, at most 40, typical | 517 | | | missed |
+| drift spread, mismatch sigma (ppm/C) | reported | not measured | | | open |
+| largest VREF error over temperature, after trim (mV) | at most 18 | 29.6 | 15.7 | 47.0 | open |
+| phase margin (deg) | at least 50 | 70.1 | 73.9 | 67.3 | met |
+| VREF at the loop and PSRR operating point, code 16 (mV) | 558 to 652 | 600.0 | 628.7 | 637.4 | met |
+| PSRR at 10 kHz (dB) | at least 30 | 43.5 | 45.2 | 44.8 | met |
+| PSRR at 1 MHz (dB) | stretch, at least 20 | 28.5 | 27.8 | 29.1 | met |
 | start-up yield over 30 mismatch samples | 1 | 1.0 | | | met |
 | model agreement, logic bench, reset test, flow | | not built | | | open |
 
-The PSRR figure at ss_m40c_1v08 comes from an operating point that ngspice reached only through its transient fallback, and is not trusted. One pass of .ci/run on a fresh clone took 323 s on 8 cores, of which the sign-off took 275 s and the project's own tests 41 s.
+The drift spread was not measured because one mismatch sample of the drift bench stopped with 'Timestep too small', and 2 of the other 29 (samples 1 and 21) read 470 and 461 mV at -40 C, stalled in a false low state (see the design note "Mismatch samples stall in a false low state when cold"). One pass of .ci/run on a fresh clone took 323 s on 8 cores, of which the sign-off took 275 s and the project's own tests 41 s.
 
 ## 2 Pins
 
@@ -69,6 +73,8 @@ Each block is one hand-written SPICE subcircuit in cells/, and the top level is 
 | sb_trim | out VSS VDD sh4..sh0 | none |
 | semper_bias_open | the macro's pins, drive, vg | the macro with the OTA output brought out for the loop bench |
 
+The translinear generator in sb_core holds no local feedback loop: its input diode, follower, floating diode and output device are driven from current sources, and its only return path runs through M6, M7, R4 and R5 into a and b, inside the OTA loop that the loop bench opens with the correction in place.
+
 sb_ctrl has synthesisable RTL in rtl/sb_ctrl.sv. Its SPICE netlist of kit standard cells is hand-written, as are all cells except the base of sb_trim, whose unit lines were typed out by a shell loop and now stand as one device.
 
 ## 4 Use
@@ -84,6 +90,8 @@ The tests and the sign-off, as CI runs them:
     make check
 
 `make test` runs only the project's own tests (the measurement code in tools/semper and the RTL build).
+
+`make nodeset` regenerates benches/nodeset.inc, the operating-point hints of the DC and AC benches, from a settled transient at ss_m40c_1v08; run it after a change to any cell.
 
 ## 5 Documents
 

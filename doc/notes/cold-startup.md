@@ -9,13 +9,27 @@ signoff/semper_bias.toml).
 
 ## Cause
 
-The leaker stack draws a current set by its own gate drive, while the sense
+The leaker stack drew a current set by its own gate drive, while the sense
 copy follows the core current, which falls when cold and at the slow corner.
-With the sense below the leaker the injector stays partly on, and the core
-settles on the state that the injection itself holds up. The release measured
-at typical is 0.52 of the settled M2 current, under the 0.6 to 0.9 asked for.
+With the sense below the leaker the injector stayed partly on, and the core
+settled on the state that the injection itself held up.
+
+A leaker that follows the core (below) then released at ss and -40 C, but at
+0.84 of the settled current, so the dip of the branch current while the
+injectors faded out pulled sen low again. The core then ran a relaxation cycle
+of 3 to 10 us at 1.08 V: with the loop opened by a slow fade of the injector
+gate from outside the cell, the same core settled at 0.079 uA of M2 current.
 
 ## Fix
 
-Open. The leaker must track the core over temperature and process, or the
-decision must carry hysteresis so that a released injector stays off.
+The leaker copies (VDD - VGS) / R from its own rhigh leg, so that its current
+follows the core current over the resistor corners and temperature. Measured
+with the sense node held at 0.5 V in the settled macro, the sense can carry
+1.35 (tt), 1.19 (ss and -40 C) and 1.57 (ff and 85 C) times the leaker, so the
+release sits at 0.74, 0.84 and 0.64 of the settled current.
+
+The leaker is split into two halves, and one half is cut once sen is high. The
+injector then comes back only when the core current falls under about 0.4 of
+its settled value, which the fade-out dip does not reach. With this, the wake
+bench settles at every locked corner (ss_m40c_1v08: 21.8 us from the ramp,
+20.4 us after PD, `signoff sim signoff/semper_bias.toml wake`).
