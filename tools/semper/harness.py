@@ -74,8 +74,7 @@ def _existing(path, what):
 
 def setup_from_environment():
     root = Path.cwd().resolve()
-    for part in (TOP_CELL,):
-        _existing(root / part, "the project file")
+    _existing(root / TOP_CELL, "the project file")
     folder = Path(_required("SIGNOFF_DIR")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return Setup(root, _existing(_required("SIGNOFF_HEADER"), "the header"),
@@ -154,12 +153,14 @@ def code_levels(code, supply):
     return {bit: 0.0 if code >> bit & 1 else supply for bit in range(TRIM_BITS)}
 
 
-def _temperatures(text, runs):
+def _temperatures(text, expected):
+    # ngspice names the temperature of every analysis it starts; they must be
+    # the expected ones, in order.
     found = [float(word) for word in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
-    if len(found) != runs:
-        raise BenchError(f"ngspice ran {len(found)} analyses, not {runs}")
-    if any(abs(temp - TRIM_TEMP_C) > 1e-9 for temp in found):
-        raise BenchError(f"an analysis ran at {sorted(set(found))} C, not {TRIM_TEMP_C:g} C")
+    if len(found) != len(expected):
+        raise BenchError(f"ngspice ran {len(found)} analyses, not {len(expected)}")
+    if any(abs(temp - want) > 1e-9 for temp, want in zip(found, expected)):
+        raise BenchError(f"the analyses ran at {found} C, not {list(expected)} C")
 
 
 # ------------------------------------------------------------------------------
@@ -198,7 +199,7 @@ def trim_search(setup):
     lines += [".endc", ".end"]
 
     text = ngspice.run("\n".join(lines) + "\n", setup.folder, "trim", TIMEOUT_S)
-    _temperatures(text, 1)
+    _temperatures(text, [TRIM_TEMP_C])
     names = [f"vref_code{code}" for code in range(codes)]
     values = ngspice.read_values(text, names)
     vrefs = {code: values[name] for code, name in enumerate(names)}
@@ -242,9 +243,7 @@ def drift_sweep(setup, search, supply):
     lines += [".endc", ".end"]
 
     text = ngspice.run("\n".join(lines) + "\n", setup.folder, "drift", TIMEOUT_S)
-    found = [float(word) for word in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
-    if len(found) != len(grid) + 1 or np.max(np.abs(np.array(found) - np.concatenate([[TRIM_TEMP_C], grid]))) > 1e-6:
-        raise BenchError(f"the runs were at {found} C, not {TRIM_TEMP_C:g} C and then {SWEEP_START_C} to {SWEEP_STOP_C} C")
+    _temperatures(text, [TRIM_TEMP_C, *grid])
     names = ["vref_trim", *[f"vref_temp{index}" for index in range(len(grid))]]
     values = ngspice.read_values(text, names)
 

@@ -96,7 +96,7 @@ def run(deck, folder, name, timeout_s):
 # Readers
 # ------------------------------------------------------------------------------
 
-def _number(word, where):
+def number(word, where):
     try:
         value = float(word)
     except ValueError:
@@ -118,7 +118,7 @@ def read_values(text, names):
         words = lines[0].split()
         if len(words) != 1:
             raise SimulationError(f"{name}: can't read {lines[0]!r} as one number")
-        found[name] = _number(words[0], name)
+        found[name] = number(words[0], name)
     return found
 
 
@@ -142,5 +142,5 @@ def read_table(path, columns):
         line = index + 2
         if len(row) != len(columns):
             raise SimulationError(f"{path}:{line}: {len(row)} values for {len(columns)} columns")
-        data[index] = [_number(word, f"{path}:{line}") for word in row]
+        data[index] = [number(word, f"{path}:{line}") for word in row]
     return {column: data[:, index] for index, column in enumerate(columns)}
