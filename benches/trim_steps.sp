@@ -2,8 +2,10 @@
 * trim_steps.sp  R6 against trim code, all 32 codes
 * ==============================================================================
 
-* Like the sign-off decks, it takes the models and {vdd} from the corner it is
-* run at; it is a block bench and is not in the sign-off configuration.
+* A block bench: sb_ctrl and sb_trim alone, fed 3 uA as the mirror's output leg
+* feeds R6. signoff gives it the models and {vdd} of the corner it is run at
+* (`signoff sim signoff/semper_bias.toml trim_steps`); no row judges its
+* figures, which back the trim segment sizes.
 
 * ------------------------------------------------------------------------------
 * Supply and pin drivers
@@ -50,8 +52,8 @@ set run = $curplot
 setplot const
 let level = {$run}.v(vdd)
 
-* R6 at every code, -1 where an operating point failed
-let r6 = vector(32)*0 - 1
+* R6 at every code; a failed operating point prints an error, which voids the run
+let r6 = vector(32)
 let code = 0
 foreach bit4 0 1
   foreach bit3 0 1
@@ -79,19 +81,16 @@ foreach bit4 0 1
   end
 end
 
-* figures
-if vecmin(r6) > 0
-  let lsb               = 0.005*r6[16]
-  let steps             = r6[1,31] - r6[0,30]
-  let r6_code16_kohm    = r6[16]/1e3
-  let step_min_lsb      = vecmin(steps)/lsb
-  let step_max_lsb      = vecmax(steps)/lsb
-  let span_low_pct      = 100*(r6[0]/r6[16] - 1)
-  let span_high_pct     = 100*(r6[31]/r6[16] - 1)
-  print r6_code16_kohm step_min_lsb step_max_lsb span_low_pct span_high_pct
-else
-  echo "trim_steps: an operating point failed, no figures"
-end
+* figures; the 15 to 16 step carries through every segment
+let lsb               = 0.005*r6[16]
+let steps             = r6[1,31] - r6[0,30]
+let r6_code16_kohm    = r6[16]/1e3
+let step_min_lsb      = vecmin(steps)/lsb
+let step_max_lsb      = vecmax(steps)/lsb
+let step_carry_lsb    = steps[15]/lsb
+let span_low_pct      = 100*(r6[0]/r6[16] - 1)
+let span_high_pct     = 100*(r6[31]/r6[16] - 1)
+print r6_code16_kohm step_min_lsb step_max_lsb step_carry_lsb span_low_pct span_high_pct
 .endc
 
 .end
