@@ -2,7 +2,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed by reading alone, against the specification and its locked limits, before any design work began. The findings R1 to R8 of that reading are kept here with the fixes as built, and the findings C1 to C4 of a second reading of the plan follow them. The table below gives each finding with its cover and status, and every figure in it comes from schematic simulation in ngspice.
+The plan of the macro was reviewed by reading alone, against the specification and its locked limits, before any design work began. The findings R1 to R8 of that reading are kept here with the fixes as built, and the findings C1 to C4 of a second reading of the plan follow them. The table below gives each finding with its cover and status. Every figure in it comes from schematic simulation in ngspice: a status names the run that made its figures, and the design figures of the fixes of R2 and R3 (leg currents, release points) come from block runs made during design whose decks are not kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -37,17 +37,17 @@ The plan of the macro was reviewed by reading alone, against the specification a
      - serious
      - Pair units 2u/12u (24 um2), OTA input pair 8u/5u, mirror legs 4u/10u (40 um2).
      - Locked rows untrimmed_sigma and accuracy_mismatch.
-     - Open. The full schematic run gave an untrimmed sigma of 19.7 mV at code 16 over 30 seeds, far above the budget of 5.5 mV. Every sample still trimmed to 598.4 to 601.4 mV, so accuracy_mismatch is met, but the dominant contributors are not yet identified.
+     - Open. The full schematic run gave an untrimmed sigma of 19.1 mV at code 16 over 30 seeds (tt_27c_1v20, before trim), far above the budget of 5.5 mV. Every sample still trimmed to 598.6 to 601.4 mV, so accuracy_mismatch is met, but the dominant contributors are not yet identified.
    * - R5
      - The 15 to 16 step is one LSB plus three switch on-resistances (3.9 mV), which leaves 0.05 mV of the 2 mV band. Segment mismatch adds 0.6 to 1 mV of step sigma, so a sample whose target lies in that step passes or fails by its seed.
      - serious
      - Every segment of sb_trim runs through an always-on dummy switch equal to its shunt, so the on-resistance cancels. Segments carry 21 um2 of rhigh per LSB, built from a 5.5 um x 7.84 um unit.
-     - Locked row accuracy_mismatch, ``trim.step_max_lsb``, and the block bench trim_steps outside sign-off.
-     - Met at typical on the block. The block bench gave steps of 0.981 to 1.004 LSB at tt, 0.979 to 1.003 LSB at ss and -40 C, and 0.921 to 1.016 LSB at ff and 85 C, where shunt leakage of about 5 nA lowers the carry step. A 100-seed mismatch run of that bench at tt gave the 15 to 16 step a sigma of 0.054 LSB. In the full schematic run every corner and all 30 mismatch samples trimmed to within 2 mV of 600 mV.
+     - Locked row accuracy_mismatch, ``trim.step_max_lsb``, and the block bench trim_steps, whose figures no row judges.
+     - Met at typical on the block. The block bench trim_steps, run by ``signoff sim signoff/semper_bias.toml trim_steps`` on the schematic (signoff 1.6c), gave steps of 0.994 to 1.017 LSB at tt_27c_1v20, 0.990 to 1.014 LSB at ss_m40c_1v08 and 0.938 to 1.034 LSB at ff_85c_1v32, where shunt leakage lowers the 15 to 16 carry step, the smallest at every corner. Its 300-seed mismatch run at tt_27c_1v20 (``--samples 300``) gave that carry step 0.817 to 1.225 LSB with a sigma of 0.066 LSB, about 0.2 mV. In the full schematic run every corner and all 30 mismatch samples trimmed to within 2 mV of 600 mV.
    * - R6
      - At the slow corner R6 grows by 1.56 (code 31, wcs, -40 C). With the slew left to the OTA, the wake then takes 30 to 35 us.
      - moderate
-     - The loop crosses near 73 kHz at typical with a 5 pF Miller capacitor. That is below the 250 kHz the plan asked, because the d1 and vg poles sit near 300 kHz. The tail injection was cut to 60 nA, because a larger tail current raised the OTA transconductance during start-up and made the loop ring.
+     - The loop crosses near 75 kHz at typical with a 5 pF Miller capacitor. That is below the 250 kHz the plan asked, because the d1 and vg poles sit near 300 kHz. The tail injection was cut to 60 nA, because a larger tail current raised the OTA transconductance during start-up and made the loop ring.
      - Locked rows wake_pd and wake_ramp at every corner.
      - Met by the wake rows, not by the plan's f_u. The full schematic run gave ramp_us and pd_us of 17.1 and 15.4 at tt_27c_1v20, 21.1 and 19.3 at ss_m40c_1v08 and 16.0 and 14.6 at ff_85c_1v32, against 25 us. The loop bench put f_u at 75 kHz (tt), 108 kHz (ss) and 70 kHz (ff), below the plan's 250 kHz; the injectors carry the slew instead.
    * - R7

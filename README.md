@@ -95,4 +95,4 @@ The tests and the sign-off, as CI runs them:
 
 ## 5 Documents
 
-doc/design_review.rst keeps the review of the plan and the cases found later, with their fixes and the runs that cover them. doc/notes/ keeps one note for every design failure met, with its cause and fix.
+doc/design_review.rst keeps the review of the plan and the cases found later, with their fixes and the runs that cover them. doc/notes/ keeps one note for every design failure met, with its cause and fix. A note's figures come from the run it names; where it names none, they come from exploration decks run on the schematic during design, which are not kept in the project, and not every such figure records its trim code.

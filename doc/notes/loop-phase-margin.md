@@ -10,4 +10,4 @@ At 390 kHz the loop crosses above the d1 and vg poles, which sit near 300 kHz. T
 
 ## Fix
 
-The Miller capacitor is now about 5 pF (cap_cmim, 58 um x 58 um) with an rhigh nulling resistor of about 200 kOhm. The crossover moved to near 75 kHz, and the loop bench at typical reads 70 degrees at 73 kHz.
+The Miller capacitor is now about 5 pF (cap_cmim, 58 um x 58 um) with an rhigh nulling resistor of about 200 kOhm. The full schematic run of signoff/semper_bias.toml then read 70.1 degrees of phase margin with the crossover at 75 kHz at tt_27c_1v20.

@@ -10,4 +10,4 @@ The leaker gates, 144 um2 of gate area, were driven by pdb. The pdb edge coupled
 
 ## Fix
 
-The leaker gates are tied to VDD, and a small switch on pdb (xmlks, 0.5u/0.5u) cuts the stack at its bottom. The sense node is held low in power-down (xssen), so injection starts at the PD edge.
+The leaker gates were tied to VDD, and a small switch on pdb cut the stack at its bottom. In the leaker that replaced that stack (see the cold start-up note), the gates hang from their own master xmlg, whose leg is cut by pd at the top (xslb), and xmlks is now the hysteresis switch. The sense node is held low in power-down (xssen), so injection starts at the PD edge.

@@ -10,4 +10,4 @@ The inverter and NAND that square the release removed the vg pull-down faster th
 
 ## Fix
 
-A weak NAND pull-up (xmi2p, 0.15u/40u) fades the injectors out over about 3 us. The tail injection is cut to about 60 nA.
+A weak NAND pull-up (xmi2p, first 0.15u/40u, now 0.15u/15u) fades the injectors out over a few us. The tail injection is cut to about 60 nA.
