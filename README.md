@@ -45,7 +45,7 @@ The table below holds every figure of the specification that is measured so far.
 | start-up yield over 30 mismatch samples | 1 | 1.0 | | | met |
 | model agreement, logic bench, reset test, flow | | not built | | | open |
 
-The drift spread was not measured because one mismatch sample of the drift bench stopped with 'Timestep too small', and 2 of the other 29 (samples 1 and 21) read 470 and 461 mV at -40 C, stalled in a false low state (see the design note "Mismatch samples stall in a false low state when cold"). One pass of .ci/run on a fresh clone took 273 s on 8 cores, of which the sign-off's spec runs took 225 s and the project's own tests 42 s.
+The drift spread was not measured because one mismatch sample of the drift bench stopped with 'Timestep too small', and 2 of the other 29 (samples 1 and 21) read 470 and 461 mV at -40 C, stalled in a false low state (see the design note "Mismatch samples stall in a false low state when cold"). One pass of .ci/run on a fresh clone took 255 s on 8 cores, of which the sign-off's spec runs took 210 s and the project's own tests 39 s.
 
 ## 2 Pins
 
