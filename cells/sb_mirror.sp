@@ -27,7 +27,7 @@ xmpo4  out  vg  VDD VDD sg13_lv_pmos w=4u l=10u
 xr1    a    d1   VSS rhigh w=2u l=736u            $ R1, 16 units, 470 kOhm
 xr2    a    VSS  VSS rhigh w=2u l=598u            $ R2, 13 units, 400 kOhm
 xr3    b    VSS  VSS rhigh w=2u l=598u            $ R3 = R2
-xr4    r4   b    VSS rhigh w=2u l=1518u           $ R4, 11 long units, 1.04 MOhm
-xr5    r5   a    VSS rhigh w=2u l=1518u           $ R5 = R4
+xr4    r4   b    VSS rhigh w=2u l=598u           $ R4, 11 long units, 1.04 MOhm
+xr5    r5   a    VSS rhigh w=2u l=598u           $ R5 = R4
 
 .ends sb_mirror

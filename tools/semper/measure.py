@@ -10,6 +10,10 @@ TRIM_CODES   = 32
 LSB_FRACTION = 0.005
 ROOM_C       = 27.0
 
+BOLTZMANN    = 1.380649e-23
+CHARGE       = 1.602176634e-19
+KELVIN       = 273.15
+
 
 class MeasureError(ValueError):
     pass
@@ -174,6 +178,64 @@ def box_drift_ppm(temps, vref):
     if room <= 0:
         raise MeasureError(f"VREF at {ROOM_C:g} C is {room:g} V")
     return float((vref.max() - vref.min()) / (room * (temps[-1] - temps[0])) * 1e6)
+
+
+# ------------------------------------------------------------------------------
+# Core terms
+# ------------------------------------------------------------------------------
+
+def thermal_voltage(temp_c):
+    _finite(temp_c)
+    if temp_c <= -KELVIN:
+        raise MeasureError(f"{temp_c:g} C is below absolute zero")
+    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
+
+
+def inversion_coefficient(ids, gm, gmb, temp_c):
+    # EKV: gm n VT / ID = 2 / (1 + sqrt(1 + 4 IC)), which is ID / I_spec with
+    # I_spec = 2 n mu Cox VT^2 W / L. The slope factor n = 1 + gmb / gm comes
+    # from the device's operating point. The model's own gain factor (beff)
+    # is not used, because it carries the bias-dependent mobility and gave
+    # inversion levels that fell as the current rose.
+    _finite(ids, gm, gmb)
+    if ids <= 0 or gm <= 0 or gmb < 0:
+        raise MeasureError(f"no inversion coefficient from ids {ids:g}, gm {gm:g}, gmb {gmb:g}")
+    slope = 1 + gmb / gm
+    efficiency = gm * slope * thermal_voltage(temp_c) / ids
+    if not 0 < efficiency <= 1.02:
+        raise MeasureError(f"gm n VT / ID = {efficiency:.4f} lies outside the weak-inversion limit of 1")
+    efficiency = min(efficiency, 1.0)
+    return ((2 / efficiency - 1) ** 2 - 1) / 4
+
+
+def chord_slope(temps, values):
+    temps = np.asarray(temps, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if temps.ndim != 1 or temps.size < 2 or values.shape != temps.shape:
+        raise MeasureError(f"a slope needs at least two temperatures, each with one value ({temps.size} and {values.size} given)")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values))):
+        raise MeasureError("the values hold NaN or infinity")
+    if np.any(np.diff(temps) <= 0):
+        raise MeasureError("the temperatures are unsorted or repeated")
+    return float((values[-1] - values[0]) / (temps[-1] - temps[0]))
+
+
+def bow(temps, values):
+    # Largest distance from the chord through the end points, signed so that
+    # a value above the chord is positive.
+    temps = np.asarray(temps, dtype=float)
+    values = np.asarray(values, dtype=float)
+    slope = chord_slope(temps, values)
+    distance = values - (values[0] + slope * (temps - temps[0]))
+    return float(distance[np.argmax(np.abs(distance))])
+
+
+def translinear_product(current_in, current_floating, current_follower, current_output):
+    # Up-down loop: I_in I_3 / (I_F I_4) is fixed by the sizes in weak inversion.
+    _finite(current_in, current_floating, current_follower, current_output)
+    if min(current_in, current_floating, current_follower, current_output) <= 0:
+        raise MeasureError("every loop current must be positive")
+    return current_in * current_floating / (current_follower * current_output)
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# core_terms.py  Temperature terms of the core, -40, 27 and 85 C
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+from semper import harness, measure, ngspice  # noqa: E402
+
+TEMPS_C   = (-40.0, 27.0, 85.0)
+SUFFIXES  = ("m40", "27", "85")
+CODE      = harness.MIDDLE_CODE
+NODESET   = "benches/nodeset.inc"
+TIMEOUT_S = 300
+
+MACRO     = "xdut.xopen"
+NODES     = {"vref": "vref", "a": f"{MACRO}.a", "b": f"{MACRO}.b", "d1": f"{MACRO}.d1",
+             "r4": f"{MACRO}.r4", "x": f"{MACRO}.xcore.x"}
+RESISTORS = {"r1": "xmir.xr1", "r2": "xmir.xr2", "r4": "xmir.xr4"}
+
+# Devices by role, with the kit device that names the model inside the
+# wrapper. M1 is given by one of its eight units. I6 is taken at its source
+# xmp6, because R4 carries part of it past M6.
+DEVICES   = {"m2":       ("xcore.xm2",  "lv_nmos"),
+             "m1":       ("xcore.xm1a", "lv_nmos"),
+             "m6":       ("xcore.xm6",  "lv_nmos"),
+             "in":       ("xcore.xmin", "hv_nmos"),
+             "follower": ("xcore.xmf",  "hv_nmos"),
+             "floating": ("xcore.xm3",  "hv_nmos"),
+             "output":   ("xcore.xm4",  "hv_nmos"),
+             "source6":  ("xcore.xmp6", "lv_pmos")}
+NMOS_ROLES = [role for role, (_, device) in DEVICES.items() if device.endswith("nmos")]
+PARAMETERS = ("ids", "gm", "gmb", "vds", "weff", "leff")
+
+# Newton from the shared hints does not always converge away from the slow
+# corner, so ngspice's transient fallback for the operating point is accepted.
+# The point is then taken as the running state only if VREF is near its value
+# and the pair holds at least two thermal voltages between its gates.
+VREF_RANGE_V   = (0.45, 0.75)
+PAIR_MIN_VT    = 2.0
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def device_vector(role, parameter):
+    path, flavour = DEVICES[role]
+    return f"@n.{MACRO}.{path}.nsg13_{flavour}[{parameter}]"
+
+
+def resistor_vector(name):
+    return f"@n.{MACRO}.{RESISTORS[name]}.nr1[r_dc]"
+
+
+def names_at(suffix):
+    names = [f"v_{node}_{suffix}" for node in NODES]
+    names += [f"{name}_{suffix}" for name in RESISTORS]
+    names += [f"{role}_{parameter}_{suffix}" for role in DEVICES for parameter in PARAMETERS]
+    return names
+
+
+def deck(setup, supply):
+    levels = {bit: f"dc {level:.6g}" for bit, level in harness.code_levels(CODE, supply).items()}
+    lines = harness.circuit(setup, "semper_bias core terms", supply, f"dc {supply:.6g}", levels)
+    lines.insert(3, f'.include "{setup.root / NODESET}"')
+    lines += [".control"]
+    for temp, suffix in zip(TEMPS_C, SUFFIXES):
+        lines += [f"option temp = {temp:g}", "op"]
+        expressions = [f"v({path})" for path in NODES.values()]
+        expressions += [resistor_vector(name) for name in RESISTORS]
+        expressions += [device_vector(role, parameter) for role in DEVICES for parameter in PARAMETERS]
+        for name, expression in zip(names_at(suffix), expressions):
+            lines += [f"let {name} = {expression}", f"print {name}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Terms
+# ------------------------------------------------------------------------------
+
+def point(values, temp, suffix):
+    get = {name[: -len(suffix) - 1]: values[name] for name in names_at(suffix)}
+    vref = get["v_vref"]
+    pair = get["v_a"] - get["v_d1"]
+    if not VREF_RANGE_V[0] <= vref <= VREF_RANGE_V[1] or pair < PAIR_MIN_VT * measure.thermal_voltage(temp):
+        raise harness.BenchError(f"at {temp:g} C the operating point has VREF = {vref:.4f} V and "
+                                 f"V(a) - V(d1) = {pair * 1e3:.1f} mV, which is not the running state")
+
+    term = {"vref": vref,
+            "vb":   get["v_b"],
+            "ptat": get["r2"] / get["r1"] * pair,
+            "corr": get["r2"] / get["r4"] * (get["v_b"] - get["v_r4"])}
+    term["sum"] = term["vb"] + term["ptat"] + term["corr"]
+    term["r4_minus_b"] = get["v_r4"] - get["v_b"]
+    term["x"] = get["v_x"]
+    term["r2_r1"] = get["r2"] / get["r1"]
+    term["r2_r4"] = get["r2"] / get["r4"]
+
+    ids = {role: get[f"{role}_ids"] for role in DEVICES}
+    term["product"] = measure.translinear_product(ids["in"], ids["floating"], ids["follower"], ids["output"])
+    ratio = {role: get[f"{role}_weff"] / get[f"{role}_leff"] for role in DEVICES}
+    term["product_design"] = ratio["in"] * ratio["floating"] / (ratio["follower"] * ratio["output"])
+    term["i6_i2"] = ids["source6"] / ids["m2"]
+    term["m1_vds_vt"] = get["m1_vds"] / measure.thermal_voltage(temp)
+    for role in NMOS_ROLES:
+        term[f"ic_{role}"] = measure.inversion_coefficient(ids[role], get[f"{role}_gm"], get[f"{role}_gmb"], temp)
+    return term
+
+
+def figures():
+    setup = harness.setup_from_environment()
+    supply = harness.corner_vdd()
+    text = ngspice.run(deck(setup, supply), setup.folder, "core_terms", TIMEOUT_S, transient_op=True)
+    harness._temperatures(text, TEMPS_C)
+    names = [name for suffix in SUFFIXES for name in names_at(suffix)]
+    values = ngspice.read_values(text, names)
+    terms = [point(values, temp, suffix) for temp, suffix in zip(TEMPS_C, SUFFIXES)]
+    series = {key: np.array([term[key] for term in terms]) for key in terms[0]}
+    temps = np.array(TEMPS_C)
+
+    found = {f"vref_{suffix}_mv": 1e3 * value for suffix, value in zip(SUFFIXES, series["vref"])}
+    found["vref_slope_cold_mv_k"] = 1e3 * measure.chord_slope(temps[:2], series["vref"][:2])
+    found["vref_slope_hot_mv_k"] = 1e3 * measure.chord_slope(temps[1:], series["vref"][1:])
+    found["vref_bow_mv"] = 1e3 * measure.bow(temps, series["vref"])
+    found["vb_27_mv"] = 1e3 * series["vb"][1]
+    for key in ("vb", "ptat", "corr", "sum"):
+        found[f"{key}_slope_mv_k"] = 1e3 * measure.chord_slope(temps, series[key])
+    for key in ("vb", "ptat", "corr", "sum"):
+        found[f"{key}_bow_mv"] = 1e3 * measure.bow(temps, series[key])
+    found["r2_r1"] = series["r2_r1"][1]
+    found["r2_r4"] = series["r2_r4"][1]
+    found["r4_minus_b_27_mv"] = 1e3 * series["r4_minus_b"][1]
+    found["product_design"] = series["product_design"][1]
+    for index, suffix in enumerate(SUFFIXES):
+        found[f"product_{suffix}"] = series["product"][index]
+        found[f"product_error_pct_{suffix}"] = 100 * (series["product"][index] / series["product_design"][index] - 1)
+    for index, suffix in enumerate(SUFFIXES):
+        found[f"i6_i2_{suffix}"] = series["i6_i2"][index]
+    found["i6_i2_t_ratio"] = (series["i6_i2"][2] / series["i6_i2"][0]) / ((85 + measure.KELVIN) / (-40 + measure.KELVIN))
+    for index, suffix in enumerate(SUFFIXES):
+        found[f"m1_vds_vt_{suffix}"] = series["m1_vds_vt"][index]
+        found[f"x_{suffix}_mv"] = 1e3 * series["x"][index]
+    for role in NMOS_ROLES:
+        for index, suffix in enumerate(SUFFIXES):
+            found[f"ic_{role}_{suffix}"] = series[f"ic_{role}"][index]
+    return found
+
+
+if __name__ == "__main__":
+    harness.report("core_terms", figures)
