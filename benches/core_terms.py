@@ -15,8 +15,14 @@ from semper import harness, measure, ngspice  # noqa: E402
 TEMPS_C   = (-40.0, 27.0, 85.0)
 SUFFIXES  = ("m40", "27", "85")
 CODE      = harness.MIDDLE_CODE
-NODESET   = "benches/nodeset.inc"
-TIMEOUT_S = 300
+TIMEOUT_S = 600
+
+# Each temperature is its own wake from power-down at code 16, read at the
+# end of the transient. The operating point is not used: on this core Newton
+# from the shared hints landed on a state with the translinear output off.
+SETTLE_S  = 60e-6
+CHECK_S   = 10e-6
+SETTLED_V = 0.5e-3
 
 MACRO     = "xdut.xopen"
 NODES     = {"vref": "vref", "a": f"{MACRO}.a", "b": f"{MACRO}.b", "d1": f"{MACRO}.d1",
@@ -37,9 +43,7 @@ DEVICES   = {"m2":       ("xcore.xm2",  "lv_nmos"),
 NMOS_ROLES = [role for role, (_, device) in DEVICES.items() if device.endswith("nmos")]
 PARAMETERS = ("ids", "gm", "gmb", "vds", "weff", "leff")
 
-# Newton from the shared hints does not always converge away from the slow
-# corner, so ngspice's transient fallback for the operating point is accepted.
-# The point is then taken as the running state only if VREF is near its value
+# The end point is taken as the running state only if VREF is near its value
 # and the pair holds at least two thermal voltages between its gates.
 VREF_RANGE_V   = (0.45, 0.75)
 PAIR_MIN_VT    = 2.0
@@ -58,25 +62,31 @@ def resistor_vector(name):
     return f"@n.{MACRO}.{RESISTORS[name]}.nr1[r_dc]"
 
 
+def vectors():
+    found = {f"v_{node}": f"v({path})" for node, path in NODES.items()}
+    found |= {name: resistor_vector(name) for name in RESISTORS}
+    found |= {f"{role}_{parameter}": device_vector(role, parameter) for role in DEVICES for parameter in PARAMETERS}
+    return found
+
+
 def names_at(suffix):
-    names = [f"v_{node}_{suffix}" for node in NODES]
-    names += [f"{name}_{suffix}" for name in RESISTORS]
-    names += [f"{role}_{parameter}_{suffix}" for role in DEVICES for parameter in PARAMETERS]
-    return names
+    return [f"{name}_{suffix}" for name in vectors()] + [f"drift_{suffix}"]
 
 
 def deck(setup, supply):
     levels = {bit: f"dc {level:.6g}" for bit, level in harness.code_levels(CODE, supply).items()}
-    lines = harness.circuit(setup, "semper_bias core terms", supply, f"dc {supply:.6g}", levels)
-    lines.insert(3, f'.include "{setup.root / NODESET}"')
-    lines += [".control"]
+    lines = harness.circuit(setup, "semper_bias core terms", supply, harness.pd_release(supply), levels)
+    lines += [".control", "save " + " ".join(vectors().values())]
     for temp, suffix in zip(TEMPS_C, SUFFIXES):
-        lines += [f"option temp = {temp:g}", "op"]
-        expressions = [f"v({path})" for path in NODES.values()]
-        expressions += [resistor_vector(name) for name in RESISTORS]
-        expressions += [device_vector(role, parameter) for role in DEVICES for parameter in PARAMETERS]
-        for name, expression in zip(names_at(suffix), expressions):
-            lines += [f"let {name} = {expression}", f"print {name}"]
+        lines += [f"option temp = {temp:g}",
+                  f"tran {harness.STEP_S:g} {SETTLE_S:g} 0 {harness.MAX_STEP_S:g}",
+                  "let last = length(v(vref)) - 1",
+                  f"meas tran early_{suffix} avg v(vref) from={SETTLE_S - CHECK_S - harness.WINDOW_S:g} to={SETTLE_S - CHECK_S:g}",
+                  f"meas tran late_{suffix} avg v(vref) from={SETTLE_S - harness.WINDOW_S:g} to={SETTLE_S:g}",
+                  f"let drift_{suffix} = late_{suffix} - early_{suffix}",
+                  f"print drift_{suffix}"]
+        for name, expression in vectors().items():
+            lines += [f"let record = {expression}", f"let {name}_{suffix} = record[last]", f"print {name}_{suffix}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -87,6 +97,9 @@ def deck(setup, supply):
 
 def point(values, temp, suffix):
     get = {name[: -len(suffix) - 1]: values[name] for name in names_at(suffix)}
+    if abs(get["drift"]) > SETTLED_V:
+        raise harness.BenchError(f"at {temp:g} C VREF still moved {get['drift'] * 1e3:.2f} mV over the last "
+                                 f"{CHECK_S * 1e6:g} us of the wake")
     vref = get["v_vref"]
     pair = get["v_a"] - get["v_d1"]
     if not VREF_RANGE_V[0] <= vref <= VREF_RANGE_V[1] or pair < PAIR_MIN_VT * measure.thermal_voltage(temp):
@@ -117,7 +130,7 @@ def point(values, temp, suffix):
 def figures():
     setup = harness.setup_from_environment()
     supply = harness.corner_vdd()
-    text = ngspice.run(deck(setup, supply), setup.folder, "core_terms", TIMEOUT_S, transient_op=True)
+    text = ngspice.run(deck(setup, supply), setup.folder, "core_terms", TIMEOUT_S)
     harness._temperatures(text, TEMPS_C)
     names = [name for suffix in SUFFIXES for name in names_at(suffix)]
     values = ngspice.read_values(text, names)

@@ -43,17 +43,8 @@ FAILURE = re.compile(
     r"|^\s*Undefined parameter|Too (few|many) parameters for subcircuit")
 
 
-TRANSIENT_OP_START = "Transient op started"
-TRANSIENT_OP_DONE  = "Transient op finished successfully"
-
-
-def failures(text, transient_op=False):
-    # With transient_op, an operating point found by ngspice's transient
-    # fallback counts, provided that every fallback started also finished.
-    found = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if transient_op and text.count(TRANSIENT_OP_START) == text.count(TRANSIENT_OP_DONE):
-        found = [line for line in found if TRANSIENT_OP_START not in line]
-    return found
+def failures(text):
+    return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
 
 
 # ------------------------------------------------------------------------------
@@ -63,7 +54,7 @@ def failures(text, transient_op=False):
 STDERR_RULE = "\n* ---------------------------------- stderr ----------------------------------\n"
 
 
-def run(deck, folder, name, timeout_s, transient_op=False):
+def run(deck, folder, name, timeout_s):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
@@ -94,7 +85,7 @@ def run(deck, folder, name, timeout_s, transient_op=False):
     notes = done.stderr.decode(errors="replace")
     log_path.write_text(text + STDERR_RULE + notes)
 
-    found = failures(text, transient_op) + failures(notes, transient_op)
+    found = failures(text) + failures(notes)
     if done.returncode != 0 or found:
         cause = found[0] if found else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {deck_path}: {cause}; see {log_path}")
