@@ -26,7 +26,7 @@ SETTLED_V = 0.5e-3
 
 MACRO     = "xdut.xopen"
 NODES     = {"vref": "vref", "a": f"{MACRO}.a", "b": f"{MACRO}.b", "d1": f"{MACRO}.d1",
-             "r4": f"{MACRO}.r4", "x": f"{MACRO}.xcore.x"}
+             "r4": f"{MACRO}.r4", "x": f"{MACRO}.xcore.x", "y": f"{MACRO}.xcore.y"}
 RESISTORS = {"r1": "xmir.xr1", "r2": "xmir.xr2", "r4": "xmir.xr4"}
 
 # Devices by role, with the kit device that names the model inside the

@@ -50,16 +50,17 @@ xmp7   r5  p4  VDD VDD sg13_lv_pmos w=2u l=8u
 * ------------------------------------------------------------------------------
 * PTAT and reference copies
 * ------------------------------------------------------------------------------
-xmnp   pp  b   VSS VSS sg13_lv_nmos w=2u l=12u    $ I_PTAT copy of M2
+xmnp   np  b   VSS VSS sg13_lv_nmos w=2u l=12u    $ I_PTAT copy of M2
+xmnpc  pp  ref np  VSS sg13_lv_nmos w=2u l=2u     $ holds the copy's drain near V(b)
 xmpp   pp  pp  VDD VDD sg13_lv_pmos w=2u l=8u     $ PTAT master
 xmpin  gin pp  VDD VDD sg13_lv_pmos w=2u l=8u     $ I_PTAT into the input diode
-xmp3   g3  pp  VDD VDD sg13_lv_pmos w=1u l=64u    $ I_PTAT / 16 into M3
-xmpx   nx  pp  VDD VDD sg13_lv_pmos w=1u l=64u    $ I_PTAT / 16, master of the x sink
-xmnxd  nx  nx  VSS VSS sg13_hv_nmos w=2u l=1u      $ x sink master
-xmnx   x   nx  VSS VSS sg13_hv_nmos w=2u l=1u      $ sinks the M3 share at x
+xmp3   g3  pp  VDD VDD sg13_lv_pmos w=1u l=16u    $ I_PTAT / 4 into M3
+xmpx   nx  pp  VDD VDD sg13_lv_pmos w=1u l=16u    $ I_PTAT / 4, master of the x sink
+xmnxd  nx  nx  VSS VSS sg13_hv_nmos w=4u l=2u      $ x sink master
+xmnx   x   nx  VSS VSS sg13_hv_nmos w=4u l=2u      $ sinks the M3 share at x
 xmpr   nr  vg  VDD VDD sg13_lv_pmos w=1u l=20u    $ I_REF / 8 from the mirror
-xmnr   nr  nr  VSS VSS sg13_hv_nmos w=8u l=1u     $ reference master
-xmnrc  x   nr  VSS VSS sg13_hv_nmos w=1u l=1u       $ follower bias, I_REF / 64
+xmnr   nr  nr  VSS VSS sg13_hv_nmos w=16u l=2u     $ reference master
+xmnrc  x   nr  VSS VSS sg13_hv_nmos w=16u l=2u     $ follower bias, I_REF / 8
 
 * ------------------------------------------------------------------------------
 * Up-down translinear loop
@@ -67,10 +68,11 @@ xmnrc  x   nr  VSS VSS sg13_hv_nmos w=1u l=1u       $ follower bias, I_REF / 64
 * VGS(in) + VGS(3) = VGS(F) + VGS(4), so I4 = I_PTAT^2 / I_REF at 27 C with the
 * sizes below. MF and M3 share the source x, so their body effect cancels. MF
 * runs 40 times sparser than the input diode to hold x above the sink's 4 VT.
-xmin   gin gin VSS VSS sg13_hv_nmos w=10u l=1u    $ input diode, I_PTAT
-xmf    cf  gin x   VSS sg13_hv_nmos w=40u l=1u     $ follower, I_REF / 64
-xm3    g3  g3  x   VSS sg13_hv_nmos w=40u l=1u     $ floating diode, I_PTAT / 16
-xm4    c4  g3  VSS VSS sg13_hv_nmos w=12u l=1u    $ output, I_PTAT^2 / I_REF
+xmin   gin gin y   VSS sg13_hv_nmos w=20u l=2u    $ input diode, I_PTAT
+xmf    cf  gin x   VSS sg13_hv_nmos w=10.6u l=2u   $ follower, I_REF / 8
+xm3    g3  g3  x   VSS sg13_hv_nmos w=6u l=2u     $ floating diode, I_PTAT / 4
+xm4    c4  g3  y   VSS sg13_hv_nmos w=24u l=2u    $ output, I_PTAT^2 / I_REF
+xry    y   VSS VSS rhigh w=1u l=250u                $ lifts x above the sinks
 xmp4   p4  p4  VDD VDD sg13_lv_pmos w=2u l=8u     $ output master
 
 * drain cascodes on ref
