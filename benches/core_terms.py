@@ -26,12 +26,14 @@ SETTLED_V = 0.5e-3
 
 MACRO     = "xdut.xopen"
 NODES     = {"vref": "vref", "a": f"{MACRO}.a", "b": f"{MACRO}.b", "d1": f"{MACRO}.d1",
-             "r4": f"{MACRO}.r4", "x": f"{MACRO}.xcore.x", "y": f"{MACRO}.xcore.y"}
+             "r4": f"{MACRO}.r4", "s": f"{MACRO}.s",
+             "x": f"{MACRO}.xcore.x", "y": f"{MACRO}.xcore.y"}
 RESISTORS = {"r1": "xmir.xr1", "r2": "xmir.xr2", "r4": "xmir.xr4"}
 
 # Devices by role, with the kit device that names the model inside the
 # wrapper. M1 is given by one of its eight units. I6 is taken at its source
-# xmp6, because R4 carries part of it past M6.
+# xmp6, because R4 and the lift carry part of it past M6, and I2 is the
+# current into M2 and its lift.
 DEVICES   = {"m2":       ("xcore.xm2",  "lv_nmos"),
              "m1":       ("xcore.xm1a", "lv_nmos"),
              "m6":       ("xcore.xm6",  "lv_nmos"),
@@ -39,13 +41,14 @@ DEVICES   = {"m2":       ("xcore.xm2",  "lv_nmos"),
              "follower": ("xcore.xmf",  "hv_nmos"),
              "floating": ("xcore.xm3",  "hv_nmos"),
              "output":   ("xcore.xm4",  "hv_nmos"),
+             "sink2":    ("xcore.xml2", "hv_nmos"),
              "source6":  ("xcore.xmp6", "lv_pmos")}
 NMOS_ROLES = [role for role, (_, device) in DEVICES.items() if device.endswith("nmos")]
 PARAMETERS = ("ids", "gm", "gmb", "vds", "weff", "leff")
 
 # The end point is taken as the running state only if VREF is near its value
 # and the pair holds at least two thermal voltages between its gates.
-VREF_RANGE_V   = (0.45, 0.75)
+VREF_RANGE_V   = (0.45, 0.85)
 PAIR_MIN_VT    = 2.0
 
 
@@ -107,7 +110,7 @@ def point(values, temp, suffix):
                                  f"V(a) - V(d1) = {pair * 1e3:.1f} mV, which is not the running state")
 
     term = {"vref": vref,
-            "vb":   get["v_b"],
+            "vb":   get["v_b"] - get["v_s"],
             "ptat": get["r2"] / get["r1"] * pair,
             "corr": get["r2"] / get["r4"] * (get["v_b"] - get["v_r4"])}
     term["sum"] = term["vb"] + term["ptat"] + term["corr"]
@@ -120,7 +123,7 @@ def point(values, temp, suffix):
     term["product"] = measure.translinear_product(ids["in"], ids["floating"], ids["follower"], ids["output"])
     ratio = {role: get[f"{role}_weff"] / get[f"{role}_leff"] for role in DEVICES}
     term["product_design"] = ratio["in"] * ratio["floating"] / (ratio["follower"] * ratio["output"])
-    term["i6_i2"] = ids["source6"] / ids["m2"]
+    term["i6_i2"] = ids["source6"] / (ids["m2"] + ids["sink2"])
     term["m1_vds_vt"] = get["m1_vds"] / measure.thermal_voltage(temp)
     for role in NMOS_ROLES:
         term[f"ic_{role}"] = measure.inversion_coefficient(ids[role], get[f"{role}_gm"], get[f"{role}_gmb"], temp)

@@ -1,63 +1,103 @@
 * ==============================================================================
 * sb_core.sp  Subthreshold pair, replicas and PTAT-squared generator
 * ==============================================================================
-.subckt sb_core VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 ref
+.subckt sb_core VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 ref s
 
 * ------------------------------------------------------------------------------
 * 1:8 pair, common centroid
 * ------------------------------------------------------------------------------
-* One unit is 2u/12u. The lv device has so low a threshold that a wider unit
-* puts M1 below four thermal voltages of drain-source at ff and 85 C, where
-* the diode leaves saturation, so the pair runs at the edge of moderate inversion.
-xm2    b   b   VSS VSS sg13_lv_nmos w=2u l=12u    $ centre unit, 24 um2 each
-xm1a   d1  d1  VSS VSS sg13_lv_nmos w=2u l=12u    $ eight units around M2
-xm1b   d1  d1  VSS VSS sg13_lv_nmos w=2u l=12u
-xm1c   d1  d1  VSS VSS sg13_lv_nmos w=2u l=12u
-xm1d   d1  d1  VSS VSS sg13_lv_nmos w=2u l=12u
-xm1e   d1  d1  VSS VSS sg13_lv_nmos w=2u l=12u
-xm1f   d1  d1  VSS VSS sg13_lv_nmos w=2u l=12u
-xm1g   d1  d1  VSS VSS sg13_lv_nmos w=2u l=12u
-xm1h   d1  d1  VSS VSS sg13_lv_nmos w=2u l=12u
+* One unit is 5u/5u, so M2 stays in weak inversion. M1's gate-source voltage is
+* then only 20 to 40 mV at ff and 85 C, so each pair device has its drain lifted
+* above its gate by Rl and a PTAT sink, and the pair's sources, R2 and R3 return
+* to s. Every core current depends only on voltages above s, and s sits on Rs
+* at about 0.1 V to give the sinks their headroom.
+xm2    b   g2  s   VSS sg13_lv_nmos w=5u l=5u      $ centre unit, 25 um2 each
+xm1a   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u      $ eight units around M2
+xm1b   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
+xm1c   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
+xm1d   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
+xm1e   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
+xm1f   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
+xm1g   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
+xm1h   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
 
 * dummy ring
-xmd1   VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u    $ sixteen around the 3 x 3 array
-xmd2   VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd3   VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd4   VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd5   VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd6   VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd7   VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd8   VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd9   VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd10  VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd11  VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd12  VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd13  VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd14  VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd15  VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
-xmd16  VSS VSS VSS VSS sg13_lv_nmos w=2u l=12u
+xmd1   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u      $ sixteen around the 3 x 3 array
+xmd2   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd3   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd4   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd5   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd6   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd7   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd8   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd9   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd10  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd11  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd12  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd13  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd14  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd15  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd16  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+
+* drain lifts
+* Rl times I_L lifts each drain about 85 mV above its gate at 27 C, rising in
+* proportion to T. The lift current leaves the core through the sinks, so M1
+* and M2 still carry equal currents.
+xrl1   d1  g1  VSS rhigh w=1u l=688u              $ about 0.8 MOhm
+xrl2   b   g2  VSS rhigh w=1u l=688u
+xrs    s   VSS VSS rhigh w=2u l=115u              $ Rs, about 70 kOhm
 
 * ------------------------------------------------------------------------------
 * Replicas into R4 and R5
 * ------------------------------------------------------------------------------
-* Same unit as M2, so at 27 C their gate voltage equals that of M2 when they
-* carry one I_PTAT.
-xm6    r4  r4  VSS VSS sg13_lv_nmos w=2u l=12u    $ replica of M2, feeds b
-xm7    r5  r5  VSS VSS sg13_lv_nmos w=2u l=12u    $ replica of M2, feeds a
+* Same unit and lift as M2, so V(r4) equals V(b) when they carry one I_PTAT.
+xm6    r4  g6  s   VSS sg13_lv_nmos w=5u l=5u      $ replica of M2, feeds b
+xm7    r5  g7  s   VSS sg13_lv_nmos w=5u l=5u      $ replica of M2, feeds a
+xrl6   r4  g6  VSS rhigh w=1u l=688u
+xrl7   r5  g7  VSS rhigh w=1u l=688u
 xmp6   r4  p4  VDD VDD sg13_lv_pmos w=2u l=8u     $ 1:1 copy of the squarer output
 xmp7   r5  p4  VDD VDD sg13_lv_pmos w=2u l=8u
 
 * ------------------------------------------------------------------------------
+* Lift sinks
+* ------------------------------------------------------------------------------
+* One I_PTAT each, long hv devices, so the 75 mV between the gates of M1 and
+* M2 moves their currents little.
+xmpla  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u     $ I_PTAT into the sink master
+xmplb  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmplc  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmpld  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmnl   nl  nl  VSS VSS sg13_hv_nmos w=16u l=4u    $ sink master
+xml1   g1  nl  VSS VSS sg13_hv_nmos w=16u l=4u
+xml2   g2  nl  VSS VSS sg13_hv_nmos w=16u l=4u
+xml6   g6  nl  VSS VSS sg13_hv_nmos w=16u l=4u
+xml7   g7  nl  VSS VSS sg13_hv_nmos w=16u l=4u
+
+* ------------------------------------------------------------------------------
 * PTAT and reference copies
 * ------------------------------------------------------------------------------
-xmnp   np  b   VSS VSS sg13_lv_nmos w=2u l=12u    $ I_PTAT copy of M2
+xmnp   np  g2  s   VSS sg13_lv_nmos w=5u l=5u     $ I_PTAT copy of M2
 xmnpc  pp  ref np  VSS sg13_lv_nmos w=2u l=2u     $ holds the copy's drain near V(b)
-xmpp   pp  pp  VDD VDD sg13_lv_pmos w=2u l=8u     $ PTAT master
-xmpin  gin pp  VDD VDD sg13_lv_pmos w=2u l=8u     $ I_PTAT into the input diode
-xmp3   g3  pp  VDD VDD sg13_lv_pmos w=1u l=16u    $ I_PTAT / 4 into M3
-xmpx   nx  pp  VDD VDD sg13_lv_pmos w=1u l=16u    $ I_PTAT / 4, master of the x sink
-xmnxd  nx  nx  VSS VSS sg13_hv_nmos w=4u l=2u      $ x sink master
-xmnx   x   nx  VSS VSS sg13_hv_nmos w=4u l=2u      $ sinks the M3 share at x
+* Every PTAT copy is built from one 1u/4u unit, so that its ratio holds over
+* temperature. A 1u/16u device beside the 2u/8u unit drifted by 10 %.
+xmppa  pp  pp  VDD VDD sg13_lv_pmos w=1u l=4u     $ PTAT master, four units
+xmppb  pp  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmppc  pp  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmppd  pp  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmpina gin pp  VDD VDD sg13_lv_pmos w=1u l=4u     $ I_PTAT into the input diode
+xmpinb gin pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmpinc gin pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmpind gin pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmp3a  g3  pp  VDD VDD sg13_lv_pmos w=1u l=4u     $ I_PTAT into M3
+xmp3b  g3  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmp3c  g3  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmp3d  g3  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmpxa  nx  pp  VDD VDD sg13_lv_pmos w=1u l=4u     $ I_PTAT, master of the x sink
+xmpxb  nx  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmpxc  nx  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmpxd  nx  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmnxd  nx  nx  VSS VSS sg13_hv_nmos w=16u l=2u     $ x sink master
+xmnx   x   nx  VSS VSS sg13_hv_nmos w=16u l=2u     $ sinks the M3 share at x
 xmpr   nr  vg  VDD VDD sg13_lv_pmos w=1u l=20u    $ I_REF / 8 from the mirror
 xmnr   nr  nr  VSS VSS sg13_hv_nmos w=16u l=2u     $ reference master
 xmnrc  x   nr  VSS VSS sg13_hv_nmos w=16u l=2u     $ follower bias, I_REF / 8
@@ -69,8 +109,8 @@ xmnrc  x   nr  VSS VSS sg13_hv_nmos w=16u l=2u     $ follower bias, I_REF / 8
 * sizes below. MF and M3 share the source x, so their body effect cancels. MF
 * runs 40 times sparser than the input diode to hold x above the sink's 4 VT.
 xmin   gin gin y   VSS sg13_hv_nmos w=20u l=2u    $ input diode, I_PTAT
-xmf    cf  gin x   VSS sg13_hv_nmos w=10.6u l=2u   $ follower, I_REF / 8
-xm3    g3  g3  x   VSS sg13_hv_nmos w=6u l=2u     $ floating diode, I_PTAT / 4
+xmf    cf  gin x   VSS sg13_hv_nmos w=44u l=2u     $ follower, I_REF / 8
+xm3    g3  g3  x   VSS sg13_hv_nmos w=24u l=2u    $ floating diode, I_PTAT
 xm4    c4  g3  y   VSS sg13_hv_nmos w=24u l=2u    $ output, I_PTAT^2 / I_REF
 xry    y   VSS VSS rhigh w=1u l=250u                $ lifts x above the sinks
 xmp4   p4  p4  VDD VDD sg13_lv_pmos w=2u l=8u     $ output master

@@ -12,8 +12,8 @@
 xctrl  VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pd_buf pdb sh4 sh3 sh2 sh1 sh0 sb_ctrl
 xstart VDD VSS pd_buf pdb vg tail b o1 nb d1 pp p4 gin nr g3 r4 r5 VREF sb_startup
 xota   VDD VSS a b vg drive tail o1 nb sb_ota
-xmir   VDD VSS vg a b d1 r4 r5 VREF sb_mirror
-xcore  VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 VREF sb_core
+xmir   VDD VSS vg a b d1 r4 r5 VREF s sb_mirror
+xcore  VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 VREF s sb_core
 xtrim  VREF VSS VDD sh4 sh3 sh2 sh1 sh0 sb_trim
 
 * estimated wire loads
@@ -25,6 +25,7 @@ cw_b    b      VSS 25f
 cw_d1   d1     VSS 15f
 cw_r4   r4     VSS 15f
 cw_r5   r5     VSS 15f
+cw_s    s      VSS 15f
 cw_out  VREF   VSS 30f
 cw_tail tail   VSS 10f
 cw_o1   o1     VSS 10f
