@@ -6,38 +6,38 @@
 * ------------------------------------------------------------------------------
 * 1:8 pair, common centroid
 * ------------------------------------------------------------------------------
-* One unit is 5u/5u, so M2 stays in weak inversion. M1's gate-source voltage is
+* One unit is 4.2u/3u, so M2 stays in weak inversion. M1's gate-source voltage is
 * then only 20 to 40 mV at ff and 85 C, so each pair device has its drain lifted
 * above its gate by Rl and a PTAT sink, and the pair's sources, R2 and R3 return
 * to s. Every core current depends only on voltages above s, and s sits on Rs
 * at about 0.1 V to give the sinks their headroom.
-xm2    b   g2  s   VSS sg13_lv_nmos w=5u l=5u      $ centre unit, 25 um2 each
-xm1a   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u      $ eight units around M2
-xm1b   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
-xm1c   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
-xm1d   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
-xm1e   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
-xm1f   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
-xm1g   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
-xm1h   d1  g1  s   VSS sg13_lv_nmos w=5u l=5u
+xm2    b   g2  s   VSS sg13_lv_nmos w=4.2u l=3u      $ centre unit, 12.6 um2 each
+xm1a   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u      $ eight units around M2
+xm1b   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
+xm1c   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
+xm1d   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
+xm1e   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
+xm1f   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
+xm1g   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
+xm1h   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
 
 * dummy ring
-xmd1   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u      $ sixteen around the 3 x 3 array
-xmd2   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd3   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd4   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd5   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd6   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd7   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd8   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd9   VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd10  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd11  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd12  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd13  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd14  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd15  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
-xmd16  VSS VSS VSS VSS sg13_lv_nmos w=5u l=5u
+xmd1   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u      $ sixteen around the 3 x 3 array
+xmd2   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd3   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd4   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd5   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd6   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd7   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd8   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd9   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd10  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd11  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd12  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd13  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd14  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd15  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd16  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
 
 * drain lifts
 * Rl times I_L lifts each drain about 85 mV above its gate at 27 C, rising in
@@ -51,8 +51,8 @@ xrs    s   VSS VSS rhigh w=2u l=115u              $ Rs, about 70 kOhm
 * Replicas into R4 and R5
 * ------------------------------------------------------------------------------
 * Same unit and lift as M2, so V(r4) equals V(b) when they carry one I_PTAT.
-xm6    r4  g6  s   VSS sg13_lv_nmos w=5u l=5u      $ replica of M2, feeds b
-xm7    r5  g7  s   VSS sg13_lv_nmos w=5u l=5u      $ replica of M2, feeds a
+xm6    r4  g6  s   VSS sg13_lv_nmos w=4.2u l=3u      $ replica of M2, feeds b
+xm7    r5  g7  s   VSS sg13_lv_nmos w=4.2u l=3u      $ replica of M2, feeds a
 xrl6   r4  g6  VSS rhigh w=1u l=688u
 xrl7   r5  g7  VSS rhigh w=1u l=688u
 xmp6   r4  p4  VDD VDD sg13_lv_pmos w=2u l=8u     $ 1:1 copy of the squarer output
@@ -76,7 +76,7 @@ xml7   g7  nl  VSS VSS sg13_hv_nmos w=16u l=4u
 * ------------------------------------------------------------------------------
 * PTAT and reference copies
 * ------------------------------------------------------------------------------
-xmnp   np  g2  s   VSS sg13_lv_nmos w=5u l=5u     $ I_PTAT copy of M2
+xmnp   np  g2  s   VSS sg13_lv_nmos w=4.2u l=3u     $ I_PTAT copy of M2
 xmnpc  pp  ref np  VSS sg13_lv_nmos w=2u l=2u     $ holds the copy's drain near V(b)
 * Every PTAT copy is built from one 1u/4u unit, so that its ratio holds over
 * temperature. A 1u/16u device beside the 2u/8u unit drifted by 10 %.
