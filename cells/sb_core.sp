@@ -67,11 +67,11 @@ xmpla  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u     $ I_PTAT into the sink master
 xmplb  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
 xmplc  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
 xmpld  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
-xmnl   nl  nl  VSS VSS sg13_hv_nmos w=16u l=4u    $ sink master
-xml1   g1  nl  VSS VSS sg13_hv_nmos w=16u l=4u
-xml2   g2  nl  VSS VSS sg13_hv_nmos w=16u l=4u
-xml6   g6  nl  VSS VSS sg13_hv_nmos w=16u l=4u
-xml7   g7  nl  VSS VSS sg13_hv_nmos w=16u l=4u
+xmnl   nl  nl  VSS VSS sg13_hv_nmos w=8u l=4u     $ sink master
+xml1   g1  nl  VSS VSS sg13_hv_nmos w=8u l=4u 
+xml2   g2  nl  VSS VSS sg13_hv_nmos w=8u l=4u 
+xml6   g6  nl  VSS VSS sg13_hv_nmos w=8u l=4u 
+xml7   g7  nl  VSS VSS sg13_hv_nmos w=8u l=4u 
 
 * ------------------------------------------------------------------------------
 * PTAT and reference copies
