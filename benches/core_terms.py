@@ -48,7 +48,7 @@ PARAMETERS = ("ids", "gm", "gmb", "vds", "weff", "leff")
 
 # The end point is taken as the running state only if VREF is near its value
 # and the pair holds at least two thermal voltages between its gates.
-VREF_RANGE_V   = (0.45, 0.85)
+VREF_RANGE_V   = (0.45, 0.75)
 PAIR_MIN_VT    = 2.0
 
 
