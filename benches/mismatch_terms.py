@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# mismatch_terms.py  Mismatch terms of untrimmed VREF at code 16
+# ==============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+from semper import harness, mismatch, ngspice  # noqa: E402
+
+MODELS    = "ihp-sg13g2/libs.tech/ngspice/models"
+KIT_FILES = {"sg13g2_lv": "sg13g2_moslv_mismatch.lib", "sg13g2_hv": "sg13g2_moshv_mismatch.lib"}
+NODESET   = "benches/nodeset.inc"
+TOP       = "semper_bias_open"
+PREFIX    = "xdut.xopen"
+
+# The control logic only switches rails, so its devices are left out.
+SKIPPED   = ("xctrl",)
+
+# A one-sigma step of one device that moves VREF further than this has
+# moved the operating point to another state.
+STEP_LIMIT_V = 30e-3
+VREF_WINDOW_V = (0.558, 0.652)
+
+# First match wins, so each catch-all of a block follows its named groups.
+GROUPS = [
+    ("ota_pair",    r"\.xota\.xmi[ab]$"),
+    ("ota_load",    r"\.xota\.xm(la|lb|la2|lb2|u|u2)$"),
+    ("ota_output",  r"\.xota\."),
+    ("mirror_ab",   r"\.xmir\.xmp[ab]$"),
+    ("mirror_out",  r"\.xmir\.xm"),
+    ("pair",        r"\.xcore\.xm(1[a-z]*|2)$"),
+    ("replica_tl",  r"\.xcore\."),
+    ("r_core",      r"\.xmir\.xr"),
+    ("r6",          r"\.xtrim\.xr"),
+    ("trim_switch", r"\.xtrim\."),
+    ("startup",     r"\.xstart\."),
+]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def base_deck(setup, title):
+    levels = {bit: f"dc {level:.6g}" for bit, level in
+              harness.code_levels(harness.MIDDLE_CODE, harness.TRIM_SUPPLY_V).items()}
+    lines = harness.circuit(setup, title, harness.TRIM_SUPPLY_V, f"dc {harness.TRIM_SUPPLY_V:.6g}", levels)
+    # The hints are written for {vdd}; the pd input sits at the supply, so
+    # the inverter drives PD low.
+    lines += [f".param vdd={harness.TRIM_SUPPLY_V:.6g}",
+              f'.include "{setup.root / NODESET}"']
+    return lines
+
+
+def geometry(setup, parts):
+    lines = base_deck(setup, "semper_bias mismatch terms, geometry")
+    lines += [".control", "op", "let vref_op = v(vref)", "print vref_op"]
+    for index, device in enumerate(parts):
+        if device.model in mismatch.MOS_MODELS:
+            lines += [f"let w{index} = @{device.inner}[w]", f"print w{index}",
+                      f"let l{index} = @{device.inner}[l]", f"print l{index}"]
+    lines += [".endc", ".end"]
+    text = ngspice.run("\n".join(lines) + "\n", setup.folder, "geometry", harness.TIMEOUT_S)
+    names = ["vref_op"]
+    for index, device in enumerate(parts):
+        if device.model in mismatch.MOS_MODELS:
+            names += [f"w{index}", f"l{index}"]
+    return ngspice.read_values(text, names)
+
+
+def steps(index, device, sigmas, sizes):
+    # Each step sets one parameter to one sigma, solves, and puts it back.
+    inner = f"@{device.inner}"
+    if device.model in mismatch.MOS_MODELS:
+        width, length = sizes[f"w{index}"], sizes[f"l{index}"]
+        cases = [("vt", f"{inner}[delvto] = {sigmas['delvto']:.6e}", f"{inner}[delvto] = 0"),
+                 ("beta", f"{inner}[factuo] = {1 + sigmas['factuo']:.9f}", f"{inner}[factuo] = 1"),
+                 ("w", f"{inner}[w] = {width + sigmas['dw']:.9e}", f"{inner}[w] = {width:.9e}"),
+                 ("l", f"{inner}[l] = {length + sigmas['dl']:.9e}", f"{inner}[l] = {length:.9e}")]
+        lines = []
+        for name, change, back in cases:
+            lines += [f"alter {change}", "op", f"let d{index}_{name} = v(vref)", f"print d{index}_{name}",
+                      f"alter {back}"]
+        return lines, [f"d{index}_{name}" for name, _, _ in cases]
+
+    # The resistor model applies its own local sigmas once sw_mman is set.
+    lines = [f"alter {inner}[nsmm_rsh] = 0", f"alter {inner}[nsmm_w] = 0", f"alter {inner}[nsmm_l] = 0",
+             f"alter {inner}[sw_mman] = 1"]
+    names = []
+    for name in ("rsh", "w", "l"):
+        lines += [f"alter {inner}[nsmm_{name}] = 1", "op", f"let d{index}_{name} = v(vref)",
+                  f"print d{index}_{name}", f"alter {inner}[nsmm_{name}] = 0"]
+        names.append(f"d{index}_{name}")
+    lines += [f"alter {inner}[sw_mman] = 0",
+              f"alter {inner}[nsmm_rsh] = 1", f"alter {inner}[nsmm_w] = 1", f"alter {inner}[nsmm_l] = 1"]
+    return lines, names
+
+
+def perturb(setup, parts, sigmas, sizes):
+    lines = base_deck(setup, "semper_bias mismatch terms, perturbations")
+    lines += [".control", "op", "let vref_base = v(vref)", "print vref_base"]
+    names = {}
+    for index, device in enumerate(parts):
+        block, found = steps(index, device, sigmas.get(index), sizes)
+        lines += block
+        names[index] = found
+    lines += ["op", "let vref_again = v(vref)", "print vref_again", ".endc", ".end"]
+    text = ngspice.run("\n".join(lines) + "\n", setup.folder, "perturb", harness.TIMEOUT_S * 2)
+    wanted = ["vref_base", "vref_again"] + [name for found in names.values() for name in found]
+    return ngspice.read_values(text, wanted), names
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def kit_mismatch():
+    folder = Path(harness._required("PDK_ROOT"), MODELS)
+    texts = {family: harness._existing(folder / name, "the kit's mismatch file").read_text()
+             for family, name in KIT_FILES.items()}
+    return {model: mismatch.read_mos_mismatch(texts[prefix.rsplit("_", 1)[0]], prefix)
+            for model, prefix in mismatch.MOS_MODELS.items()}
+
+
+def figures():
+    setup = harness.setup_from_environment()
+    text = setup.netlist.read_text(errors="replace") + "\n" + (setup.root / harness.TOP_CELL).read_text()
+    parts = [device for device in mismatch.devices(text, TOP, PREFIX)
+             if device.path.split(".")[2] not in SKIPPED]
+    kit = kit_mismatch()
+
+    sizes = geometry(setup, parts)
+    if not VREF_WINDOW_V[0] <= sizes["vref_op"] <= VREF_WINDOW_V[1]:
+        raise harness.BenchError(f"the operating point has VREF = {sizes['vref_op'] * 1e3:.1f} mV, not the running state")
+    sigmas = {index: mismatch.mos_sigmas(kit[device.model], sizes[f"w{index}"], sizes[f"l{index}"])
+              for index, device in enumerate(parts) if device.model in mismatch.MOS_MODELS}
+
+    values, names = perturb(setup, parts, sigmas, sizes)
+    base = values["vref_base"]
+    if abs(values["vref_again"] - base) > 1e-6:
+        raise harness.BenchError("VREF did not return to its value after the perturbations")
+
+    by_group, rows = {name: [] for name, _ in GROUPS}, []
+    for index, device in enumerate(parts):
+        group = mismatch.group_of(device, GROUPS)
+        if group is None:
+            raise harness.BenchError(f"{device.path} belongs to no group")
+        found = [mismatch.term(values[name], base, STEP_LIMIT_V) for name in names[index]]
+        by_group[group] += found
+        rows.append(f"{device.path:36s} {group:12s} " + " ".join(f"{step * 1e3:+9.4f}" for step in found))
+    (setup.folder / "terms.txt").write_text(
+        "device                               group        VREF step at one sigma (mV): vt beta w l, or rsh w l\n"
+        + "\n".join(rows) + "\n")
+
+    result = {"vref_op_mv": base * 1e3}
+    for group, found in by_group.items():
+        if not found:
+            raise harness.BenchError(f"group {group} holds no device")
+        result[f"sigma_{group}_mv"] = mismatch.rss(found) * 1e3
+    result["sigma_rss_mv"] = mismatch.rss(step for found in by_group.values() for step in found) * 1e3
+    return result
+
+
+if __name__ == "__main__":
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    harness.report("mismatch_terms", figures)
