@@ -28,7 +28,7 @@ VREF_WINDOW_V = (0.558, 0.652)
 # First match wins, so each catch-all of a block follows its named groups.
 GROUPS = [
     ("ota_pair",    r"\.xota\.xmi[ab]$"),
-    ("ota_load",    r"\.xota\.xm(la|lb|la2|lb2|u|u2)$"),
+    ("ota_load",    r"\.xota\.x[mr](la2?|lb2?|u2?|su2?)$"),
     ("ota_output",  r"\.xota\."),
     ("mirror_ab",   r"\.xmir\.xmp[ab]$"),
     ("mirror_out",  r"\.xmir\.xm"),

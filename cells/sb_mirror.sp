@@ -6,16 +6,22 @@
 * ------------------------------------------------------------------------------
 * Mirror legs
 * ------------------------------------------------------------------------------
-* Unit 4u/10u at about 0.2 V overdrive, 40 um2 for 0.2 % between the a and b
-* legs. The output leg is four units (k = 4, 3 uA into R6 near 200 kOhm) and
-* is not cascoded: at ss, 1.08 V and code 31 only 0.43 V is left across it,
-* and its long channel keeps the supply term below the rejection budget.
-xmpa   a    vg  VDD VDD sg13_lv_pmos w=4u l=10u   $ leg into a
-xmpb   b    vg  VDD VDD sg13_lv_pmos w=4u l=10u   $ leg into b
-xmpo1  out  vg  VDD VDD sg13_lv_pmos w=4u l=10u   $ output leg, k = 4
-xmpo2  out  vg  VDD VDD sg13_lv_pmos w=4u l=10u
-xmpo3  out  vg  VDD VDD sg13_lv_pmos w=4u l=10u
-xmpo4  out  vg  VDD VDD sg13_lv_pmos w=4u l=10u
+* A one-sigma current step of the a leg moves VREF by 18 mV per %, of the b
+* leg by 12 mV per % (mismatch_terms at tt_27c_1v20, code 16), so both legs
+* get area at gm/I near 9 /V: a lower gm/I would need more drop across the
+* OTA tail, which shares vg, and V(a) at ss, -40 C and 1.08 V has only 0.13 V
+* to spare. The output leg (k = 4, 3 uA into R6 near 200 kOhm) counts 6 mV per
+* % and is built from a smaller unit, so vg carries 1.2 pF for it instead of
+* 8 pF. Its W/L is 5 % under that of the a leg, because the shorter channel
+* carries more current per W/L; that holds VREF at 600 mV at tt and code 16. It is
+* not cascoded: at ss, 1.08 V and code 31 only 0.43 V is left across it, and
+* its long channel keeps the supply term below the rejection budget.
+xmpa   a    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into a, 250 um2
+xmpb   b    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into b, 250 um2
+xmpo1  out  vg  VDD VDD sg13_lv_pmos w=3.78u l=10u   $ output leg, 151 um2 in all
+xmpo2  out  vg  VDD VDD sg13_lv_pmos w=3.78u l=10u
+xmpo3  out  vg  VDD VDD sg13_lv_pmos w=3.78u l=10u
+xmpo4  out  vg  VDD VDD sg13_lv_pmos w=3.78u l=10u
 
 * ------------------------------------------------------------------------------
 * Core resistors

@@ -8,17 +8,34 @@
 * ------------------------------------------------------------------------------
 * Bias is copied from vg, so the amplifier has no current of its own until
 * the core runs. The start-up injector feeds the tail node directly.
-xmt    tail vg   VDD  VDD sg13_lv_pmos w=2u l=10u  $ tail, half a mirror unit
-xmia   da   inp  tail VDD sg13_lv_pmos w=8u l=5u   $ input pair, 40 um2 for 0.5 mV
-xmib   db   inn  tail VDD sg13_lv_pmos w=8u l=5u
-xmla   da   da   VSS  VSS sg13_lv_nmos w=2u l=10u  $ loads in moderate inversion,
-xmlb   db   db   VSS  VSS sg13_lv_nmos w=2u l=10u  $ low gm against the pair
+* Every offset here reaches VREF about 11 times (mismatch_terms), so the pair
+* sits in weak inversion at gm/I near 25 /V and the loads are held near 4 /V
+* by source resistors, not by area: a long load puts its gate capacitance on
+* da and db, and loads of 8u/20u left 34 degrees of phase margin at ss.
+xmt    tail vg   VDD  VDD sg13_lv_pmos w=2u l=10u   $ tail, I_leg / 2
+xmia   da   inp  tail VDD sg13_lv_pmos w=16u l=16u  $ pair, 256 um2
+xmib   db   inn  tail VDD sg13_lv_pmos w=16u l=16u
 
-* current-mirror fold onto a pMOS-referenced node
-xmla2  du   da   VSS  VSS sg13_lv_nmos w=2u l=10u  $ copy of the a side
-xmu    du   du   VDD  VDD sg13_lv_pmos w=8u l=10u  $ pMOS load master
-xmu2   o1   du   VDD  VDD sg13_lv_pmos w=8u l=10u  $ sources into o1
-xmlb2  o1   db   VSS  VSS sg13_lv_nmos w=2u l=10u  $ sinks from o1
+* degenerated loads
+* Each source resistor drops about 0.2 V at I_leg / 4 (0.23 V at ss and -40 C,
+* where da still sits 0.26 V below tail), so gm R is 5 to 7 and each load
+* counts about 0.15 of its threshold mismatch at the input. Scale the
+* resistors with 1 / I if the tail current moves.
+xmla   da   da   sla  VSS sg13_lv_nmos w=4u l=10u
+xmlb   db   db   slb  VSS sg13_lv_nmos w=4u l=10u
+xrla   sla  VSS  VSS rhigh w=2u l=1470u             $ about 1 MOhm, 2940 um2
+xrlb   slb  VSS  VSS rhigh w=2u l=1470u
+
+* fold onto a pMOS-referenced node
+* xmu and xmu2 stay undegenerated: a source drop there pulled du 0.16 to 0.28 V
+* below o1, and the drain mismatch of xmla2 against xmlb2 gave 0.5 to 2.3 mV
+* of systematic offset that moved with the corner.
+xmla2  du   da   sla2 VSS sg13_lv_nmos w=4u l=10u   $ copy of the a side
+xmlb2  o1   db   slb2 VSS sg13_lv_nmos w=4u l=10u   $ sinks from o1
+xrla2  sla2 VSS  VSS rhigh w=2u l=1470u
+xrlb2  slb2 VSS  VSS rhigh w=2u l=1470u
+xmu    du   du   VDD  VDD sg13_lv_pmos w=8u l=20u   $ load master
+xmu2   o1   du   VDD  VDD sg13_lv_pmos w=8u l=20u   $ sources into o1
 
 * ------------------------------------------------------------------------------
 * Output stage
@@ -30,22 +47,36 @@ xmlb2  o1   db   VSS  VSS sg13_lv_nmos w=2u l=10u  $ sinks from o1
 * (gm/I of xmpb) / (gm/I of xmo). xmpb is degenerated and xmo runs wide in
 * weak inversion to keep that gain near 0.15; at 0.7 it held the loop gain
 * flat near 0 dB from 100 to 400 kHz and the loop rang.
-xmoa   out  o1   VDD  VDD sg13_lv_pmos w=8u l=10u  $ four units of xmu, so o1 sits
-xmob   out  o1   VDD  VDD sg13_lv_pmos w=8u l=10u  $ at the voltage of du and the
-xmoc   out  o1   VDD  VDD sg13_lv_pmos w=8u l=10u  $ fold copies without offset
-xmod   out  o1   VDD  VDD sg13_lv_pmos w=8u l=10u
-xmn2a  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u  $ sink, four units of the bias
+* Eight sink units set about 1 uA, which carries the vg pole above the
+* larger mirror legs and pulls vg down twice as fast after a release. The
+* eight xmo units then run near the current density of xmu, so o1 sits
+* within 30 mV of du and the fold copies without offset.
+xmoa   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
+xmob   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
+xmoc   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
+xmod   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
+xmoe   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
+xmof   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
+xmog   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
+xmoh   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
+xmn2a  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u   $ sink, eight units of the bias
 xmn2b  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
 xmn2c  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
 xmn2d  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
-xmpb   nb   vg   sb   VDD sg13_lv_pmos w=3u l=10u  $ bias leg from the mirror
-xrsb   sb   VDD  VSS rhigh w=1u l=600u             $ about 0.8 MOhm, degenerates it
-xmnb   nb   nb   VSS  VSS sg13_lv_nmos w=1u l=10u  $ bias master
+xmn2e  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
+xmn2f  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
+xmn2g  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
+xmn2h  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
+xmpb   nb   vg   sb   VDD sg13_lv_pmos w=3u l=10u   $ bias leg from the mirror
+xrsb   sb   VDD  VSS rhigh w=1u l=600u              $ about 0.8 MOhm, degenerates it
+xmnb   nb   nb   VSS  VSS sg13_lv_nmos w=1u l=10u   $ bias master
 
 * ------------------------------------------------------------------------------
 * Compensation
 * ------------------------------------------------------------------------------
-xcc    o1   cz   cap_cmim w=58u l=58u              $ about 5 pF, f_u near 75 kHz
-xrz    cz   out  VSS rhigh w=1u l=150u             $ nulling, about 200 kOhm
+* The pair and mirror legs put 1.3 pF more on each of a and b and 3.3 pF more
+* on vg than the first cut, so f_u is held at 50 to 90 kHz and the zero raised with Rz.
+xcc    o1   cz   cap_cmim w=61u l=61u               $ about 5.6 pF
+xrz    cz   out  VSS rhigh w=1u l=175u              $ nulling, about 235 kOhm
 
 .ends sb_ota
