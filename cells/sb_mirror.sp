@@ -18,10 +18,10 @@
 * its long channel keeps the supply term below the rejection budget.
 xmpa   a    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into a, 250 um2
 xmpb   b    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into b, 250 um2
-xmpo1  out  vg  VDD VDD sg13_lv_pmos w=3.78u l=10u   $ output leg, 151 um2 in all
-xmpo2  out  vg  VDD VDD sg13_lv_pmos w=3.78u l=10u
-xmpo3  out  vg  VDD VDD sg13_lv_pmos w=3.78u l=10u
-xmpo4  out  vg  VDD VDD sg13_lv_pmos w=3.78u l=10u
+xmpo1  out  vg  VDD VDD sg13_lv_pmos w=3.77u l=10u   $ output leg, 151 um2 in all
+xmpo2  out  vg  VDD VDD sg13_lv_pmos w=3.77u l=10u
+xmpo3  out  vg  VDD VDD sg13_lv_pmos w=3.77u l=10u
+xmpo4  out  vg  VDD VDD sg13_lv_pmos w=3.77u l=10u
 
 * ------------------------------------------------------------------------------
 * Core resistors
