@@ -9,9 +9,9 @@
 * Bias is copied from vg, so the amplifier has no current of its own until
 * the core runs. The start-up injector feeds the tail node directly.
 * Every offset here reaches VREF about 11 times (mismatch_terms), so the pair
-* sits in weak inversion at gm/I near 25 /V and the loads are held near 4 /V
-* by source resistors, not by area: a long load puts its gate capacitance on
-* da and db, and loads of 8u/20u left 34 degrees of phase margin at ss.
+* runs at gm/I near 19 /V (25 at ss and -40 C) and the loads are held near
+* 4 /V by source resistors, not by area. A long load puts its gate capacitance
+* on da and db, and loads of 8u/20u left 34 degrees of phase margin at ss.
 xmt    tail vg   VDD  VDD sg13_lv_pmos w=2u l=10u   $ tail, I_leg / 2
 xmia   da   inp  tail VDD sg13_lv_pmos w=16u l=16u  $ pair, 256 um2
 xmib   db   inn  tail VDD sg13_lv_pmos w=16u l=16u
@@ -19,7 +19,7 @@ xmib   db   inn  tail VDD sg13_lv_pmos w=16u l=16u
 * degenerated loads
 * Each source resistor drops about 0.2 V at I_leg / 4 (0.23 V at ss and -40 C,
 * where da still sits 0.26 V below tail), so gm R is 5 to 7 and each load
-* counts about 0.15 of its threshold mismatch at the input. Scale the
+* counts 0.15 to 0.2 of its threshold mismatch at the input. Scale the
 * resistors with 1 / I if the tail current moves.
 xmla   da   da   sla  VSS sg13_lv_nmos w=4u l=10u
 xmlb   db   db   slb  VSS sg13_lv_nmos w=4u l=10u
@@ -47,10 +47,10 @@ xmu2   o1   du   VDD  VDD sg13_lv_pmos w=8u l=20u   $ sources into o1
 * (gm/I of xmpb) / (gm/I of xmo). xmpb is degenerated and xmo runs wide in
 * weak inversion to keep that gain near 0.15; at 0.7 it held the loop gain
 * flat near 0 dB from 100 to 400 kHz and the loop rang.
-* Eight sink units set about 1 uA, which carries the vg pole above the
+* Eight sink units set about 1.15 uA, which carries the vg pole above the
 * larger mirror legs and pulls vg down twice as fast after a release. The
 * eight xmo units then run near the current density of xmu, so o1 sits
-* within 30 mV of du and the fold copies without offset.
+* about 30 mV above du and the fold copies without offset.
 xmoa   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
 xmob   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
 xmoc   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u

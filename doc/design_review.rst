@@ -35,9 +35,9 @@ The plan of the macro was reviewed by reading alone, against the specification a
    * - R4
      - With gains solved from the linearized core, and the a to b legs counted, the untrimmed sigma of the plan's budget came to 8 mV. At ff a -3 sigma sample then reads 552 mV at code 16, and code 31 reaches only 593 mV.
      - serious
-     - Pair units 2u/12u (24 um2), OTA input pair 8u/5u, mirror legs 4u/10u (40 um2).
-     - Locked rows untrimmed_sigma and accuracy_mismatch.
-     - Open. The full schematic run gave an untrimmed sigma of 19.1 mV at code 16 over 30 seeds (tt_27c_1v20, before trim), far above the budget of 5.5 mV. Every sample still trimmed to 598.6 to 601.4 mV, so accuracy_mismatch is met, but the dominant contributors are not yet identified.
+     - The design bench mismatch_terms gives each device group's share of the sigma from the kit's mismatch parameters (doc/notes/mismatch-budget.md). It put 16.2 mV of the first cut's 19.3 mV on the OTA loads and fold devices, 7.3 mV on the a and b legs and 5.4 mV on the OTA pair. The OTA pair is now 16u/16u, its loads 4u/10u on 1 MOhm rhigh source resistors, its fold devices 8u/20u, the a and b legs 10u/25u (250 um2) and the output leg four 3.77u/10u units. The pair units of the core (2u/12u) are unchanged.
+     - Locked rows untrimmed_sigma and accuracy_mismatch, project row accuracy_mismatch_corners (30 seeds at ss_m40c_1v08 and ff_85c_1v32), design bench mismatch_terms.
+     - Open. The trim bench over 30 seeds (schematic, code 16, before trim) gave an untrimmed sigma of 6.85 mV at tt_27c_1v20, 6.77 mV at ss_m40c_1v08 and 7.11 mV at ff_85c_1v32, against the budget of 5.5 mV. The design bench sums 7.30 mV at typical, of which M2's threshold is 4.1 mV and the core's groups 5.4 mV. Every sample trimmed into 598.53 to 601.53 mV at all three corners.
    * - R5
      - The 15 to 16 step is one LSB plus three switch on-resistances (3.9 mV), which leaves 0.05 mV of the 2 mV band. Segment mismatch adds 0.6 to 1 mV of step sigma, so a sample whose target lies in that step passes or fails by its seed.
      - serious
