@@ -12,10 +12,10 @@
 * OTA tail, which shares vg, and V(a) at ss, -40 C and 1.08 V has only 0.13 V
 * to spare. The output leg (k = 4, 3 uA into R6 near 200 kOhm) counts 6 mV per
 * % and is built from a smaller unit, so vg carries 1.2 pF for it instead of
-* 8 pF. Its W/L is 5 % under that of the a leg, because the shorter channel
-* carries more current per W/L; that holds VREF at 600 mV at tt and code 16. It is
-* not cascoded: at ss, 1.08 V and code 31 only 0.43 V is left across it, and
-* its long channel keeps the supply term below the rejection budget.
+* 8 pF. Its W/L is 6 % under that of the a leg, because the shorter channel
+* carries more current per W/L, and that holds VREF at 600 mV at tt and code
+* 16. It is not cascoded: at ss, 1.08 V and code 31 only 0.43 V is left across
+* it, and its long channel keeps the supply term below the rejection budget.
 xmpa   a    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into a, 250 um2
 xmpb   b    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into b, 250 um2
 xmpo1  out  vg  VDD VDD sg13_lv_pmos w=3.77u l=10u   $ output leg, 151 um2 in all

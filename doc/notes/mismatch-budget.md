@@ -100,8 +100,9 @@ The resize was checked against the rows it can move (schematic, code 16 unless s
 | wake from PD, code 31 (us) | at most 25 | 18.5 | 19.6 | 19.1 |
 | enabled supply current (uA) | at most 12 | 7.94 | | |
 | power-down current (nA) | at most 200 | 8.1 | 1.2 | 149 |
+| drift after trim (ppm/C) | at most 150 | 475 | 184 | 930 |
 
-The eight output units add about 0.6 uA to the enabled current. The power-down current at ff_85c_1v32 rose from 129 to 149 nA and is above the plan's 100 nA budget, within the limit.
+The eight output units add about 0.6 uA to the enabled current. The drift, which the core sets, read 517, 237 and 994 ppm/C in the first cut. The power-down current at ff_85c_1v32 rose from 129 to 149 nA and is above the plan's 100 nA budget, within the limit.
 
 ## 7 Design failures met
 
