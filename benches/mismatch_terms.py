@@ -151,10 +151,15 @@ def figures():
             raise harness.BenchError(f"{device.path} belongs to no group")
         found = [mismatch.term(values[name], base, STEP_LIMIT_V) for name in names[index]]
         by_group[group] += found
-        rows.append(f"{device.path:36s} {group:12s} " + " ".join(f"{step * 1e3:+9.4f}" for step in found))
+        if index in sigmas:
+            area = sizes[f"w{index}"] * sizes[f"l{index}"] * 1e12
+            kit_sigmas = f"{area:9.1f} {sigmas[index]['delvto'] * 1e3:8.3f} {sigmas[index]['factuo'] * 1e2:8.4f}"
+        else:
+            kit_sigmas = f"{'-':>9s} {'-':>8s} {'-':>8s}"
+        rows.append(f"{device.path:36s} {group:12s} {kit_sigmas} " + " ".join(f"{step * 1e3:+9.4f}" for step in found))
     (setup.folder / "terms.txt").write_text(
-        "device                               group        VREF step at one sigma (mV): vt beta w l, or rsh w l\n"
-        + "\n".join(rows) + "\n")
+        "device                               group        area_um2 svt_mv  sbeta_pct "
+        "VREF step at one sigma (mV): vt beta w l, or rsh w l\n" + "\n".join(rows) + "\n")
 
     result = {"vref_op_mv": base * 1e3}
     for group, found in by_group.items():

@@ -4,7 +4,7 @@ The untrimmed spread of VREF at code 16 decides how much of the trim range is le
 
 ## 1 Method
 
-mismatch_terms solves the macro's operating point at code 16, 27 C and 1.2 V from the shared hints in benches/nodeset.inc, then steps every kit device of the analog blocks by one sigma of each local parameter of the kit, one at a time, and reads the change of VREF. The control logic is left out. A group's figure is the root sum of squares of its devices' steps, and sigma_rss_mv sums every step. Each device's steps are written to terms.txt in the run folder. A step larger than 30 mV, VREF outside 558 to 652 mV, or VREF not returning to its value after the last step voids the run.
+mismatch_terms solves the macro's operating point at code 16, 27 C and 1.2 V from the shared hints in benches/nodeset.inc, then steps every kit device of the analog blocks by one sigma of each local parameter of the kit, one at a time, and reads the change of VREF. The control logic is left out. A group's figure is the root sum of squares of its devices' steps, and sigma_rss_mv sums every step. Each device's area, threshold and current-factor sigma and its steps are written to terms.txt in the run folder. A step larger than 30 mV, VREF outside 558 to 652 mV, or VREF not returning to its value after the last step voids the run.
 
 The sigmas below come from the kit's model files under libs.tech/ngspice/models, as the bench reads them on every run.
 
@@ -112,3 +112,7 @@ Each has its own note in this folder:
 - pair-well-supply-rejection: the pair's wells on the tail cost about 6 dB of rejection at 10 kHz;
 - output-leg-channel-length: a shorter output unit raised k by 5 %;
 - compensation-wake-trade: phase margin against the wake time at the slow corner.
+
+## 8 Options held back
+
+A wider pair (32u/8u, gm/I near 25 /V at typical) with Cc of 70 um and Rz of 150 um lowers sigma_ota_load_mv from 3.31 to 2.42 mV and sigma_rss_mv from 7.30 to 6.95 mV (mismatch_terms, tt_27c_1v20), with phase margins of 68, 62 and 65 degrees. It was not taken, because the wake after the supply ramp at ss_m40c_1v08 then reads 24.9 us against the limit of 25 us. It becomes available once the start-up releases earlier in the wake. Larger fold devices (xmu, xmu2 of 12u/30u) raise the phase margin to 68 degrees at ss but stretch the wake to 31.6 us there (compensation-wake-trade note).
