@@ -115,4 +115,4 @@ Each has its own note in this folder:
 
 ## 8 Options held back
 
-A wider pair (32u/8u, gm/I near 25 /V at typical) with Cc of 70 um and Rz of 150 um lowers sigma_ota_load_mv from 3.31 to 2.42 mV and sigma_rss_mv from 7.30 to 6.95 mV (mismatch_terms, tt_27c_1v20), with phase margins of 68, 62 and 65 degrees. It was not taken, because the wake after the supply ramp at ss_m40c_1v08 then reads 24.9 us against the limit of 25 us. It becomes available once the start-up releases earlier in the wake. Larger fold devices (xmu, xmu2 of 12u/30u) raise the phase margin to 68 degrees at ss but stretch the wake to 31.6 us there (compensation-wake-trade note).
+A wider and shorter pair (32u/8u, the same area) with Cc of 70 um and Rz of 150 um lowers sigma_ota_load_mv from 3.31 to 2.42 mV and sigma_rss_mv from 7.30 to 6.95 mV (mismatch_terms, tt_27c_1v20), with phase margins of 68, 62 and 65 degrees. It was not taken, because the wake after the supply ramp at ss_m40c_1v08 then reads 24.9 us against the limit of 25 us. It becomes available once the start-up releases earlier in the wake. Larger fold devices (xmu, xmu2 of 12u/30u) raise the phase margin to 68 degrees at ss but stretch the wake to 31.6 us there (compensation-wake-trade note).
