@@ -4,35 +4,46 @@
 .subckt sb_startup VDD VSS pd pdb vg tail b o1 nb d1 pp p4 gin nr g3 r4 r5 VREF
 
 * ------------------------------------------------------------------------------
-* Release sense
+* Release sense on M2
 * ------------------------------------------------------------------------------
-* The sense copy is 1/8 of a mirror unit. The leaker copies (VDD - VGS) / R
-* from its own resistor leg, so that it follows the core current over the
-* resistor corners and temperature; a leaker set by its own gate drive stayed
-* above the sense at ss and -40 C and never released. With both leaker halves
-* on, sen flips to VDD at 0.74 of the settled current at tt, 0.84 at ss and
-* -40 C and 0.64 at ff and 85 C. Once sen is high, one half is cut, so the
-* injectors come back only if the core falls under about 0.4 of its current:
-* without this hysteresis the dip while the injectors faded out re-armed them
-* and the core relaxed with a 3 to 10 us period at ss and -40 C. sen is held
-* low in power-down, so injection starts at the PD edge. An inverter and a
-* NAND with pdb square the flip, because an injector left half on holds the
-* core below its operating point. The NAND pulls up weakly, so the injectors
-* fade out over a few us: a sudden release dropped the pull-down under the
-* OTA faster than its loop could follow, and the core fell back to zero.
-xmss   sen  vg   VDD  VDD sg13_lv_pmos w=1u l=20u    $ 1/8 of a mirror unit
-xslb   lbt  pd   VDD  VDD sg13_lv_pmos w=1u l=0.5u   $ leaker leg off in power-down
+* The sense copies half the current of M2 (gate on core node b), so the
+* release needs the pair itself to conduct. A release decided on the mirror
+* current let the core stop with a and b near 0.15 V, M1 and M2 off and the
+* mirror at half its current; M2 carries almost nothing there.
+xmsb   sp   b    VSS  VSS sg13_lv_nmos w=1u l=12u    $ half of M2, same length
+xmspa  sp   sp   VDD  VDD sg13_lv_pmos w=0.5u l=2u   $ small, so sp follows fast
+xmspb  sen  sp   VDD  VDD sg13_lv_pmos w=0.5u l=2u
+
+* leaker
+* The leaker is a peaking source, nVT ln(I1 A2 / (A1 I2)) / R, which follows
+* I_M2 = nVT ln 8 / R1 over temperature and the resistor corners. The master
+* current I1 = (VDD - VGS) / R reaches it only through the logarithm. Both
+* halves on set the release near 0.7 of the settled M2 current; once released
+* only the weak half is left, which re-arms near 0.2 of it, below the dip while
+* the injectors fade out.
+xslb   lbt  pd   VDD  VDD sg13_lv_pmos w=1u l=0.5u   $ master off in power-down
 xrlb   lbt  lg   VSS rhigh w=0.5u l=1350u            $ about 4 MOhm
-xmlg   lg   lg   VSS  VSS sg13_lv_nmos w=1u l=4u     $ leaker master, about 0.2 uA
-xmlka  sen  lg   VSS  VSS sg13_lv_nmos w=1u l=38u    $ leaker half, always on
-xmlkb  sen  lg   lks  VSS sg13_lv_nmos w=1u l=38u    $ leaker half, off once released
-xmlks  lks  senb VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ hysteresis switch
+xmlg   lg   lg   VSS  VSS sg13_lv_nmos w=1u l=4u     $ master, about 0.2 uA
+xmlka  sen  lg   lsa  VSS sg13_lv_nmos w=1u l=8u     $ weak half, always on
+xrlsa  lsa  VSS  VSS rhigh w=0.5u l=2400u
+xmlkb  sen  lg   lks  VSS sg13_lv_nmos w=1u l=8u     $ strong half, off once released
+xmlks  lks  senb lsb  VSS sg13_lv_nmos w=0.5u l=0.5u
+xrlsb  lsb  VSS  VSS rhigh w=0.5u l=650u
+
+* release logic
+* sen is held low in power-down, so injection starts at the PD edge. The
+* nMOS here and the vg pull-down return to pd instead of VSS: pd is low while
+* enabled and at VDD in power-down, where they then hold no drain-source
+* voltage and leak nothing. The NAND
+* with pdb pulls inj up weakly, so the injectors fade out over about 3 us; a
+* faster fade let the OTA lift vg past its operating point and the core fell
+* back to the flat state and fired again.
 xmi1p  senb sen  VDD  VDD sg13_lv_pmos w=0.3u l=2u   $ long channels limit the
-xmi1n  senb sen  VSS  VSS sg13_lv_nmos w=0.3u l=2u   $ crowbar current while sen
-xmi2p  inj  senb VDD  VDD sg13_lv_pmos w=0.15u l=15u $ weak pull-up, slow fade
-xmi3p  inj  pdb  VDD  VDD sg13_lv_pmos w=0.3u l=2u   $ NAND with pdb, injectors
-xmi2n  inj  senb nd   VSS sg13_lv_nmos w=0.3u l=2u   $ off in power-down
-xmi3n  nd   pdb  VSS  VSS sg13_lv_nmos w=0.3u l=2u
+xmi1n  senb sen  pd   VSS sg13_lv_nmos w=0.3u l=2u   $ crowbar current
+xmi2p  inj  senb VDD  VDD sg13_lv_pmos w=0.15u l=60u $ weak pull-up, slow fade
+xmi3p  inj  pdb  VDD  VDD sg13_lv_pmos w=0.3u l=2u
+xmi2n  inj  senb nd   VSS sg13_lv_nmos w=0.3u l=2u
+xmi3n  nd   pdb  pd   VSS sg13_lv_nmos w=0.3u l=2u
 
 * ------------------------------------------------------------------------------
 * Injector legs
@@ -45,20 +56,24 @@ xmit   tail inj  VDD  VDD sg13_lv_pmos w=0.15u l=100u $ into the OTA tail, 44 to
 xmib   b    inj  VDD  VDD sg13_lv_pmos w=0.2u l=100u  $ into node b, 57 nA at ss and -40 C
 xmik   kd   inj  VDD  VDD sg13_lv_pmos w=0.2u l=16u  $ pull-down bias
 xmkd   kd   kd   VSS  VSS sg13_lv_nmos w=1u l=2u     $ pull-down master
-xmkp   vg   kd   VSS  VSS sg13_lv_nmos w=1u l=2u     $ sinks about 0.4 uA from vg
+xmkp   vg   kd   pd   VSS sg13_lv_nmos w=1u l=2u     $ sinks 0.5 to 0.8 uA from vg
 
 * ------------------------------------------------------------------------------
 * Power-down switches
 * ------------------------------------------------------------------------------
-* pMOS gates go to VDD, nMOS gates and VREF to VSS. The
-* nMOS switches use 0.5 um channels to keep their leakage at ff and 85 C low.
+* pMOS gates go to VDD, nMOS gates and VREF to VSS. The switches on VREF and
+* on the pair's gates discharge into pdb, which is low in power-down and at
+* VDD while enabled: their gate-source voltage is then negative and each leaks
+* well under 1 nA at ff and 85 C. With the source on VSS they leaked 2 to 5 nA
+* there whatever the channel length.
 xsvg   vg   pdb  VDD  VDD sg13_lv_pmos w=1u l=0.5u   $ mirror off
 xso1   o1   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ OTA output stage off
 xspp   pp   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ PTAT master off
 xsp4   p4   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ squarer output off
 xssen  sen  pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ sense node low
-xsb    b    pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ pair gates
-xsd1   d1   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u
+xssp   sp   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ sense master off
+xsb    b    pd   pdb  VSS sg13_lv_nmos w=0.5u l=0.5u $ pair gates
+xsd1   d1   pd   pdb  VSS sg13_lv_nmos w=0.5u l=0.5u
 xsnb   nb   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ OTA sink gate
 xsnr   nr   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ translinear gates
 xsgin  gin  pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u
@@ -66,6 +81,6 @@ xsg3   g3   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u
 xsr4   r4   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ replica gates
 xsr5   r5   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u
 xskd   kd   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ pull-down gate
-xsref  VREF pd   VSS  VSS sg13_lv_nmos w=1u l=0.5u   $ output to ground
+xsref  VREF pd   pdb  VSS sg13_lv_nmos w=1u l=0.5u   $ output to ground
 
 .ends sb_startup

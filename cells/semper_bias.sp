@@ -14,7 +14,9 @@ xstart VDD VSS pd_buf pdb vg tail b o1 nb d1 pp p4 gin nr g3 r4 r5 VREF sb_start
 xota   VDD VSS a b vg drive tail o1 nb sb_ota
 xmir   VDD VSS vg a b d1 r4 r5 VREF sb_mirror
 xcore  VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 VREF sb_core
-xtrim  VREF VSS VDD sh4 sh3 sh2 sh1 sh0 sb_trim
+* The trim dummies' gates hang from pdb, not VDD: their gate tunnelling drew
+* 18 nA in power-down at ff and 85 C.
+xtrim  VREF VSS pdb sh4 sh3 sh2 sh1 sh0 sb_trim
 
 * estimated wire loads
 * Routing between blocks is estimated at 0.1 fF/um. Long nets are the mirror
