@@ -29,18 +29,32 @@ cload  vref  0  5p
 .control
 option method=gear reltol=1e-4
 
-save v(vref)
+save v(vref) @n.xdut.xopen.xcore.xm2.nsg13_lv_nmos[ids] @n.xdut.xopen.xcore.xm1a.nsg13_lv_nmos[ids]
 tran 20n 45u 0 50n
 
-* started: the last 3 us are flat to 0.5 % and far from the zero state
-* The DC value of a mismatch sample is not used, because Newton fails to solve
-* the operating point of some samples that start and settle in transient.
+* started: the pair conducts as at its operating point
+* M2 (on b) and one of the eight M1 units (on d1) carry equal currents at the
+* operating point, so a unit of M1 carries an eighth of M2's current there.
+* With the pair off (the zero state, or the flat state with a and b near
+* 0.15 V) the unit carries about as much as M2. The run counts as started
+* when M2 carries more than four units' worth and it and VREF are flat to
+* 0.5 % over the last 3 us. The DC value of a mismatch sample is not used,
+* because Newton fails to solve the operating point of some samples that start
+* and settle in transient.
+let m2 = @n.xdut.xopen.xcore.xm2.nsg13_lv_nmos[ids]
+let m1_unit = @n.xdut.xopen.xcore.xm1a.nsg13_lv_nmos[ids]
+meas tran m2_end avg m2 from=42u to=45u
+meas tran m2_low min m2 from=42u to=45u
+meas tran m2_high max m2 from=42u to=45u
+meas tran m1_unit_end avg m1_unit from=42u to=45u
 meas tran vref_end avg v(vref) from=42u to=45u
 meas tran vref_low min v(vref) from=42u to=45u
 meas tran vref_high max v(vref) from=42u to=45u
-let flat = (vref_low gt 0.995 * vref_end) * (vref_high lt 1.005 * vref_end)
-let started = flat * (vref_end gt 0.45) * (vref_end lt 0.75)
-print started
+let pair_ratio = m2_end / (abs(m1_unit_end) + 1e-15)
+let m2_flat = (m2_low gt 0.995 * m2_end) * (m2_high lt 1.005 * m2_end)
+let vref_flat = (vref_low gt 0.995 * vref_end) * (vref_high lt 1.005 * vref_end)
+let started = m2_flat * vref_flat * (pair_ratio gt 4)
+print pair_ratio started
 
 * start time to 0.5 % of the end value, from the PD edge
 * A band edge never crossed keeps its zero and bounds nothing.

@@ -47,7 +47,18 @@ let vref_dc = v(vref)
 print vref_dc > wake_dc.txt
 
 save v(vref) i(vsup) @n.xdut.xopen.xstart.xmit.nsg13_lv_pmos[ids] @n.xdut.xopen.xstart.xmib.nsg13_lv_pmos[ids] @n.xdut.xopen.xstart.xmik.nsg13_lv_pmos[ids] @n.xdut.xopen.xcore.xm2.nsg13_lv_nmos[ids]
+save @n.xdut.xopen.xstart.xsref.nsg13_lv_nmos[ids] @n.xdut.xopen.xstart.xsb.nsg13_lv_nmos[ids] @n.xdut.xopen.xstart.xsd1.nsg13_lv_nmos[ids]
 tran 20n 130u 0 50n
+
+* leakage of the power-down switches on VREF, b and d1, settled and enabled
+meas tran leak_ref avg @n.xdut.xopen.xstart.xsref.nsg13_lv_nmos[ids] from=125u to=130u
+meas tran leak_b avg @n.xdut.xopen.xstart.xsb.nsg13_lv_nmos[ids] from=125u to=130u
+meas tran leak_d1 avg @n.xdut.xopen.xstart.xsd1.nsg13_lv_nmos[ids] from=125u to=130u
+let leak_ref_na = abs(leak_ref) * 1e9
+let leak_b_na = abs(leak_b) * 1e9
+let leak_d1_na = abs(leak_d1) * 1e9
+print leak_ref_na leak_b_na leak_d1_na
+
 let idd = -i(vsup)
 let inject = (@n.xdut.xopen.xstart.xmit.nsg13_lv_pmos[ids] + @n.xdut.xopen.xstart.xmib.nsg13_lv_pmos[ids] + @n.xdut.xopen.xstart.xmik.nsg13_lv_pmos[ids])
 let branch = @n.xdut.xopen.xcore.xm2.nsg13_lv_nmos[ids]

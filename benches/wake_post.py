@@ -22,6 +22,8 @@ FINAL_SPAN    = 5e-6
 
 SETTLE_BAND   = 0.005
 RELEASE_SHARE = 0.1
+FIRE_SHARE    = 0.5
+REARM_SHARE   = 0.1
 
 # Currents are in A. idd is positive into the macro's VDD pin (the deck writes
 # -i(vsup)), inject positive into the core, branch positive down its branch.
@@ -62,17 +64,24 @@ def figures(record, vref_dc):
     release_at = measure.first_crossing(time, inject, RELEASE_SHARE * peak, PD_FALL, falling=True)
     release = measure.value_at(time, branch, release_at)
 
+    # Injector firings in each wake
+    fires_ramp = measure.count_pulses(time, inject, RAMP_START, PD_RISE, FIRE_SHARE, REARM_SHARE)
+    fires_pd = measure.count_pulses(time, inject, PD_FALL, RECORD_END, FIRE_SHARE, REARM_SHARE)
+
     final_error = measure.largest_deviation([ramp_final, pd_final], vref_dc) / vref_dc * 100
     return {
-        "ramp_us":         ramp_s * 1e6,
-        "pd_us":           pd_s * 1e6,
-        "idd_on_ua":       idd_on * 1e6,
-        "idd_pd_na":       idd_pd * 1e9,
-        "inject_na":       inject_left * 1e9,
-        "release_ua":      release * 1e6,
-        "vref_ramp_mv":    ramp_final * 1e3,
-        "vref_pd_mv":      pd_final * 1e3,
-        "final_error_pct": final_error,
+        "ramp_us":           ramp_s * 1e6,
+        "pd_us":             pd_s * 1e6,
+        "idd_on_ua":         idd_on * 1e6,
+        "idd_pd_na":         idd_pd * 1e9,
+        "inject_na":         inject_left * 1e9,
+        "release_ua":        release * 1e6,
+        "release_share":     release / branch_final,
+        "inject_fires_ramp": fires_ramp,
+        "inject_fires_pd":   fires_pd,
+        "vref_ramp_mv":      ramp_final * 1e3,
+        "vref_pd_mv":        pd_final * 1e3,
+        "final_error_pct":   final_error,
     }
 
 

@@ -166,6 +166,56 @@ def test_first_crossing_refuses_a_missing_edge():
         measure.first_crossing(time, np.array([0, 1, 2, 3.0]), 1.5, 0.0, falling=True)
 
 
+def pulses(starts, width=1.0, peak=2.0, stop=20.0):
+    time = np.arange(0, stop, 0.01)
+    value = np.zeros_like(time)
+    for start in starts:
+        value[(time >= start) & (time < start + width)] = peak
+    return time, value
+
+
+@pytest.mark.parametrize("starts", [[2.0], [2.0, 8.0], [1.0, 5.0, 12.0]])
+def test_count_pulses(starts):
+    time, value = pulses(starts)
+    assert measure.count_pulses(time, value, 0.0, 19.0, 0.5, 0.1) == len(starts)
+
+
+def test_count_pulses_in_its_window_only():
+    time, value = pulses([2.0, 8.0, 14.0])
+    assert measure.count_pulses(time, value, 5.0, 19.0, 0.5, 0.1) == 2
+
+
+def test_count_pulses_needs_the_fall_before_the_next():
+    # A dip to 0.3 of the peak between two plateaus is one pulse, a dip to 0.05 two.
+    time, value = pulses([2.0], width=6.0)
+    dip = (time >= 4.0) & (time < 4.5)
+    shallow, deep = value.copy(), value.copy()
+    shallow[dip], deep[dip] = 0.6, 0.1
+    assert measure.count_pulses(time, shallow, 0.0, 19.0, 0.5, 0.1) == 1
+    assert measure.count_pulses(time, deep, 0.0, 19.0, 0.5, 0.1) == 2
+
+
+def test_count_pulses_is_relative_to_the_peak():
+    # The second pulse is a quarter of the first and stays under half the peak.
+    time, value = pulses([2.0, 8.0])
+    value[(time >= 8.0) & (time < 9.0)] = 0.5
+    assert measure.count_pulses(time, value, 0.0, 19.0, 0.5, 0.1) == 1
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1, 0.5), (0.5, 0.5), (1.0, 0.1), (0.5, 0.0)])
+def test_count_pulses_refuses_bad_shares(rise, fall):
+    time, value = pulses([2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.count_pulses(time, value, 0.0, 19.0, rise, fall)
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0])
+def test_count_pulses_refuses_no_or_reversed_pulse(scale):
+    time, value = pulses([2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.count_pulses(time, scale * value, 0.0, 19.0, 0.5, 0.1)
+
+
 def test_value_at_interpolates_and_refuses_outside():
     time = np.array([0, 1, 2], dtype=float)
     value = np.array([0, 10, 30], dtype=float)

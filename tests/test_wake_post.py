@@ -92,6 +92,9 @@ def test_figures_of_the_synthetic_record():
     assert found["idd_pd_na"] == pytest.approx(55.0, rel=1e-4)
     assert found["inject_na"] == pytest.approx(0.2, rel=1e-6)
     assert found["release_ua"] == pytest.approx((release_time() - 71) / 5, rel=1e-4)
+    assert found["release_share"] == pytest.approx((release_time() - 71) / 5, rel=1e-4)
+    assert found["inject_fires_ramp"] == 1
+    assert found["inject_fires_pd"] == 1
     assert found["vref_ramp_mv"] == pytest.approx(600.0, rel=1e-6)
     assert found["vref_pd_mv"] == pytest.approx(603.0, rel=1e-6)
     assert found["final_error_pct"] == pytest.approx(0.002 / 0.601 * 100, rel=1e-5)
@@ -121,7 +124,50 @@ def test_script_prints_every_figure(tmp_path):
     assert done.returncode == 0, done.stderr
     names = [re.fullmatch(r"(\w+) = \S+", line)[1] for line in done.stdout.splitlines()]
     assert names == ["ramp_us", "pd_us", "idd_on_ua", "idd_pd_na", "inject_na", "release_ua",
+                     "release_share", "inject_fires_ramp", "inject_fires_pd",
                      "vref_ramp_mv", "vref_pd_mv", "final_error_pct"]
+
+
+def refire(data, start_us, peak):
+    # A second firing of the given peak, 1 us wide, from start_us.
+    t = data["time"] / US
+    data["inject"] = data["inject"] + np.interp(t, [start_us, start_us + 0.2, start_us + 1, start_us + 1.2],
+                                                [0, peak, peak, 0], left=0, right=0)
+    return data
+
+
+def test_a_second_firing_after_pd_is_counted():
+    found = wake_post.figures(refire(record(), 80, 1.5e-6), 0.601)
+    assert found["inject_fires_pd"] == 2
+    assert found["inject_fires_ramp"] == 1
+
+
+def test_a_second_firing_in_the_ramp_is_counted():
+    found = wake_post.figures(refire(record(), 10, 4e-6), 0.601)
+    assert found["inject_fires_ramp"] == 2
+    assert found["inject_fires_pd"] == 1
+
+
+def test_a_small_bump_is_no_firing():
+    # 0.3 uA after a 2 uA firing stays under half the peak.
+    found = wake_post.figures(refire(record(), 80, 0.3e-6), 0.601)
+    assert found["inject_fires_pd"] == 1
+
+
+def test_ripple_on_the_plateau_is_one_firing():
+    data = record()
+    t = data["time"] / US
+    plateau = (t > 71.05) & (t < 72)
+    data["inject"][plateau] *= 1 + 0.4 * np.sign(np.sin(2 * np.pi * t[plateau] / 0.1))
+    found = wake_post.figures(data, 0.601)
+    assert found["inject_fires_pd"] == 1
+
+
+def test_injector_silent_in_the_ramp_fails():
+    data = record()
+    data["inject"] = np.where(data["time"] < 50 * US, 0.0, data["inject"])
+    with pytest.raises(wake_post.measure.MeasureError):
+        wake_post.figures(data, 0.601)
 
 
 # ------------------------------------------------------------------------------
@@ -196,7 +242,7 @@ rload    vdd      0  150k
 vtarget  target   0  pwl(0 0 1u 0.6 50u 0.6 50.1u 0 70u 0 70.1u 0.6)
 rvref    target   vref  200k
 cvref    vref     0  5p
-vinject  pinject  0  pwl(0 0 70.5u 0 71u 2 72u 2 74u 0)
+vinject  pinject  0  pwl(0 0 1u 0 1.5u 3 2.5u 3 3u 0 70.5u 0 71u 2 72u 2 74u 0)
 rinject  pinject  0  1meg
 vbranch  pbranch  0  pwl(0 1 50u 1 50.1u 0 71u 0 76u 1)
 rbranch  pbranch  0  1meg
@@ -225,6 +271,8 @@ def test_script_reads_an_ngspice_record(tmp_path):
     assert found["vref_pd_mv"] == pytest.approx(600.0, rel=1e-4)
     assert found["inject_na"] == pytest.approx(0.0, abs=1e-3)
     assert found["release_ua"] == pytest.approx((release_time_plain() - 71) / 5, rel=1e-3)
+    assert found["inject_fires_ramp"] == 1
+    assert found["inject_fires_pd"] == 1
     assert found["ramp_us"] == pytest.approx(ramp_settling(1.0), rel=1e-3)
     assert found["pd_us"] == pytest.approx(ramp_settling(0.1), rel=1e-3)
 

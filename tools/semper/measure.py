@@ -131,6 +131,26 @@ def first_crossing(time, value, level, t_start, falling):
     return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
+def count_pulses(time, value, t_start, t_stop, rise_share, fall_share):
+    # A pulse starts where the waveform rises through rise_share of its peak in
+    # the window, and the next can start only after it has fallen below
+    # fall_share of that peak, so ripple on a plateau is not counted twice.
+    if not 0 < fall_share < rise_share < 1:
+        raise MeasureError(f"the shares {fall_share:g} and {rise_share:g} must satisfy 0 < fall < rise < 1")
+    _, part = window(time, value, t_start, t_stop)
+    peak = float(part.max())
+    if peak <= 0 or -float(part.min()) > peak:
+        raise MeasureError(f"the waveform peaks at {peak:g} between {t_start:g} and {t_stop:g}: no pulse, or its sign is reversed")
+
+    pulses, high = 0, False
+    for sample in part:
+        if not high and sample >= rise_share * peak:
+            pulses, high = pulses + 1, True
+        elif high and sample < fall_share * peak:
+            high = False
+    return pulses
+
+
 # ------------------------------------------------------------------------------
 # Worst cases
 # ------------------------------------------------------------------------------
