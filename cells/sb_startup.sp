@@ -53,7 +53,7 @@ xmi3n  nd   pdb  pd   VSS sg13_lv_nmos w=0.3u l=2u
 * OTA before the mirror conducts, and the pull-down leg discharges vg, which
 * the pMOS output stage of the OTA can only raise.
 xmit   tail inj  VDD  VDD sg13_lv_pmos w=0.15u l=100u $ into the OTA tail, 44 to 68 nA
-xmib   b    inj  VDD  VDD sg13_lv_pmos w=0.2u l=100u  $ into node b, 57 nA at ss and -40 C
+xmib   b    inj  VDD  VDD sg13_lv_pmos w=0.2u l=150u  $ into node b, 38 nA at ss and -40 C
 xmik   kd   inj  VDD  VDD sg13_lv_pmos w=0.2u l=32u  $ pull-down bias
 xmkd   kd   kd   VSS  VSS sg13_lv_nmos w=1u l=2u     $ pull-down master
 xmkp   vg   kd   pd   VSS sg13_lv_nmos w=1u l=2u     $ sinks 0.2 to 0.6 uA from vg
