@@ -18,7 +18,7 @@ CORNER   ?= tt_27c_1v20
 CONFIGS  := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 CORES    := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: check test rtl signoff wake nodeset clean
+.PHONY: check test rtl signoff wake nodeset crossings clean
 
 # ------------------------------------------------------------------------------
 # Full check
@@ -89,6 +89,34 @@ nodeset:
 	signoff sim signoff/semper_bias.toml wake --corner $(NODESET_CORNER) > $(BUILD)/logs/nodeset_wake.log 2>&1 || true
 	python3 tools/semper/nodeset.py \
 	    $(BUILD)/signoff/semper_bias.sim.wake/spec/wake/$(NODESET_CORNER)/run.sp benches/nodeset.inc
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+# Each block's shortest bench at the process, supply and temperature crossings,
+# outside CI; doc/crossings.md keeps the table of the last run. A bench that
+# fails at a crossing must not stop the others, so each sim's exit code is
+# left to the table, which lists what gave no value.
+CROSSING_PROCESSES := ss ff sf fs
+CROSSING_POINTS    := m40c_1v08 m40c_1v32 85c_1v08 85c_1v32
+CROSSINGS          := $(foreach p,$(CROSSING_PROCESSES),$(foreach c,$(CROSSING_POINTS),$(p)_$(c)_typ)) \
+                      $(foreach c,$(CROSSING_POINTS),ss_$(c)_bcs ff_$(c)_wcs)
+CROSSING_BENCHES   := wake loop psrr startup
+CROSSING_TRIM      := ss_m40c_1v08_bcs,ff_85c_1v32_wcs
+comma              := ,
+empty              :=
+space              := $(empty) $(empty)
+
+crossings:
+	mkdir -p $(BUILD)/logs
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim -j 2 --samples 0 crossings/crossings.toml $$bench \
+	        --corner $(subst $(space),$(comma),$(strip $(CROSSINGS))) \
+	        > $(BUILD)/logs/crossings_$$bench.log 2>&1 || true; \
+	done
+	signoff sim -j 2 --samples 0 crossings/crossings.toml trim --corner $(CROSSING_TRIM) \
+	    > $(BUILD)/logs/crossings_trim.log 2>&1 || true
+	python3 tools/semper/crossings.py doc/crossings.md $(BUILD)/logs $(CROSSING_BENCHES) trim
 
 # ------------------------------------------------------------------------------
 # Clean

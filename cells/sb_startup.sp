@@ -58,6 +58,13 @@ xmik   kd   inj  VDD  VDD sg13_lv_pmos w=0.2u l=32u  $ pull-down bias
 xmkd   kd   kd   VSS  VSS sg13_lv_nmos w=1u l=2u     $ pull-down master
 xmkp   vg   kd   pd   VSS sg13_lv_nmos w=1u l=2u     $ sinks 0.2 to 0.6 uA from vg
 
+* vg pull-down from the leaker master
+* xmik follows the supply and weakens when hot, where the wake after PD took
+* up to 30 us at 1.08 V. This sink copies I1, which rises 2 times from -40 to
+* 85 C, and stops at release; it returns through pd like xmkp.
+xmkl   vg   lg   kl   VSS sg13_lv_nmos w=1u l=4u     $ I1, 0.12 to 0.38 uA
+xmkls  kl   senb pd   VSS sg13_lv_nmos w=1u l=0.5u   $ only while injecting
+
 * ------------------------------------------------------------------------------
 * Power-down switches
 * ------------------------------------------------------------------------------
