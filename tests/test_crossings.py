@@ -61,7 +61,17 @@ def test_document_keeps_the_verdicts(tmp_path):
 # Refusals
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("log", ["crossings_noverdict.log", "crossings_norun.log", "absent.log"])
+def test_log_without_verdict_is_said(tmp_path):
+    shutil.copy(CASES / "crossings_noverdict.log", tmp_path / "crossings_wake.log")
+    out = tmp_path / "crossings.md"
+    out.write_text("<!-- runs -->\n")
+    done = run_script(out, tmp_path, "wake")
+    assert done.returncode == 0, done.stderr
+    assert "| ss_m40c_1v32_typ | 12.145 | 13.39 |" in out.read_text()
+    assert "No row of wake is judged" in out.read_text()
+
+
+@pytest.mark.parametrize("log", ["crossings_norun.log", "absent.log"])
 def test_damaged_log_fails(log):
     with pytest.raises(crossings.TableError):
         crossings.read_log(CASES / log, "wake")

@@ -56,8 +56,6 @@ def read_log(path, bench):
             runs[corner] = text
     if not runs:
         raise TableError(f"{path} holds no run of bench {bench}")
-    if not verdicts:
-        raise TableError(f"{path} holds no verdict of signoff")
     return runs, verdicts
 
 
@@ -90,7 +88,10 @@ def document(logs, benches):
         out += lines + [""]
         if errors:
             out += ["These runs gave no value:", ""] + errors + [""]
-        out += ["The verdict of signoff over these corners is quoted below.", "", "```"] + verdicts + ["```", ""]
+        if verdicts:
+            out += ["The verdict of signoff over these corners is quoted below.", "", "```"] + verdicts + ["```", ""]
+        else:
+            out += [f"No row of {bench} is judged at these corners without mismatch.", ""]
     return "\n".join(out)
 
 

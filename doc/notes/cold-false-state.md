@@ -16,18 +16,36 @@ with a and b both near 0.15 V and VREF near 310 mV, drifts down by about 15 mV
 over 15 us, the sense drops under the re-arm point and the injectors fire
 again.
 
+The same state appeared in the nominal sample at ss_m40c_1v08 once the leaker
+no longer followed the supply: the supply-ramp wake released with M2 at 12 nA
+against its settled 79 nA, fell to a and b near 0.14 V with the mirror at 0.4
+of its current, and crawled out over 25 us (exploration deck on the schematic,
+sense on the mirror current, peaking leaker).
+
 ## Cause
 
 At 0.15 V, M1 and M2 carry almost nothing when cold, so both core branches are
 R2 and R3 alone and V(a) = V(b) holds at any current: the core has no gain
-there, and only the OTA offset sets which way the current creeps. Such a state
-near half the settled current lies between the hysteresis's re-arm point
-(about 0.4) and its release point (0.74 to 0.84), so the start-up neither
-holds the injectors on nor fires them again in time.
+there, and only the OTA offset sets which way the current creeps. The mirror
+current in that state lies between the re-arm and release points of a sense on
+the mirror, so the start-up neither held the injectors on nor fired them again
+in time.
 
 ## Fix
 
-Open. Either the release must wait for a figure that only the true operating
-point reaches (the diode current of M2 rather than the mirror current), or the
-core must leave the flat region upwards whatever the offset. Until then the
-startup mismatch run at the cold corners stays on the pending list.
+The release sense copies half the current of M2 from node b (xmsb) instead of
+the mirror current, so the release needs the pair itself to conduct. In the
+flat state M2 carries almost nothing and the injectors stay on or fire again,
+and the vg pull-down drives the core out whatever the offset. A comparator on
+V(b) - V(d1) was tried first and dropped: the b injector lifts b some 55 mV
+above a while M2 still carries only 12 nA, which such a comparator reads as
+conducting.
+
+The startup bench now counts a run as started only where M2 carries more than
+four units' worth of one M1 unit's current (eight at the operating point) and
+M2 and VREF are flat. Over 30 seeds at tt_27c_1v20 every sample starts at
+-40 C (pair ratio 7.17 to 9.39, start 11.6 to 13.1 us) and at 27 C (7.43 to
+8.92, 14.4 to 16.7 us), from `signoff sim -j 2 --samples 30
+signoff/semper_bias.toml startup --corner tt_27c_1v20 --at temp=-40,27` on the
+schematic, code 16. The drift bench's mismatch run has not been repeated with
+this start-up.

@@ -14,22 +14,23 @@ copy follows the core current, which falls when cold and at the slow corner.
 With the sense below the leaker the injector stayed partly on, and the core
 settled on the state that the injection itself held up.
 
-A leaker that follows the core (below) then released at ss and -40 C, but at
-0.84 of the settled current, so the dip of the branch current while the
-injectors faded out pulled sen low again. The core then ran a relaxation cycle
-of 3 to 10 us at 1.08 V: with the loop opened by a slow fade of the injector
-gate from outside the cell, the same core settled at 0.079 uA of M2 current.
+A leaker that copied (VDD - VGS) / R from its own rhigh leg then released at
+ss and -40 C, but at 0.84 of the settled current, so the dip of the branch
+current while the injectors faded out pulled sen low again, and the core ran a
+relaxation cycle of 3 to 10 us at 1.08 V.
 
 ## Fix
 
-The leaker copies (VDD - VGS) / R from its own rhigh leg, so that its current
-follows the core current over the resistor corners and temperature. Measured
-with the sense node held at 0.5 V in the settled macro, the sense can carry
-1.35 (tt), 1.19 (ss and -40 C) and 1.57 (ff and 85 C) times the leaker, so the
-release sits at 0.74, 0.84 and 0.64 of the settled current.
+The built start-up compares half the current of M2 with a peaking leaker,
+nVT ln(I1 A2 / (A1 I2)) / R, whose master current I1 still comes from the
+(VDD - VGS) / R leg. Both follow nVT / R over temperature and the resistor
+corners, and the supply reaches the leaker only through the logarithm of I1
+(see the note on the leaker that followed the supply). The leaker is split
+into a strong half, cut once released, and a weak half of about a quarter of
+it, so the injectors come back only when M2 falls under about 0.2 of its
+settled current.
 
-The leaker is split into two halves, and one half is cut once sen is high. The
-injector then comes back only when the core current falls under about 0.4 of
-its settled value, which the fade-out dip does not reach. With this, the wake
-bench settles at every locked corner (ss_m40c_1v08: 21.8 us from the ramp,
-20.4 us after PD, `signoff sim signoff/semper_bias.toml wake`).
+The wake bench settles at every locked corner with one firing of the injector
+(ramp / PD: 17.2 / 15.5 us at tt_27c_1v20, 18.1 / 16.1 us at ss_m40c_1v08,
+16.4 / 14.9 us at ff_85c_1v32, `signoff sim -j 2 --samples 0
+signoff/semper_bias.toml wake`, schematic, code 31).

@@ -10,4 +10,4 @@ Narrow sg13_lv devices (0.2 um) conduct about three times what their W/L predict
 
 ## Fix
 
-The leaker was made a stack of three 0.2u/120u devices (xmlk1 to xmlk3), which drew about 80 nA. That stack stayed above the sense at ss and -40 C and was later replaced by a leaker that copies its own resistor leg (see the cold start-up note). The release point is tracked in the design review under finding R3.
+The leaker was made a stack of three 0.2u/120u devices (xmlk1 to xmlk3), which drew about 80 nA. That stack stayed above the sense at ss and -40 C and was replaced by a leaker that copies its own resistor leg (see the cold start-up note), and later by the peaking leaker against a copy of M2 that the start-up uses now. The release point is tracked in the design review under finding R3.

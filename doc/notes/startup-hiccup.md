@@ -10,4 +10,4 @@ The inverter and NAND that square the release removed the vg pull-down faster th
 
 ## Fix
 
-A weak NAND pull-up (xmi2p, first 0.15u/40u, now 0.15u/15u) fades the injectors out over a few us. The tail injection is cut to about 60 nA.
+A weak NAND pull-up fades the injectors out. It was 0.15u/40u, then 0.15u/15u; with the release on M2's current a fade of about 1 us still let the OTA lift vg past its operating point at ss_m40c_1v08, the core fell into the flat state and the injector fired again, so it is now 0.15u/60u, a fade of about 3 us (exploration deck on the schematic). The tail injection is cut to about 60 nA. The extra pull-down that copies the leaker master (xmkl) is cut at once on senb, because it is small against the faded leg.
