@@ -49,3 +49,9 @@ M2 and VREF are flat. Over 30 seeds at tt_27c_1v20 every sample starts at
 signoff/semper_bias.toml startup --corner tt_27c_1v20 --at temp=-40,27` on the
 schematic, code 16. The drift bench's mismatch run has not been repeated with
 this start-up.
+
+Outside CI the same run at ss_m40c_1v08 and ff_85c_1v32 (`signoff sim -j 2
+--samples 30 signoff/semper_bias.toml startup --corner
+ss_m40c_1v08,ff_85c_1v32`) started every sample: pair ratio 7.08 to 9.56 and
+start 15.7 to 17.5 us at ss_m40c_1v08, 7.59 to 8.59 and 13.3 to 16.3 us at
+ff_85c_1v32.
