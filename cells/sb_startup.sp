@@ -52,6 +52,12 @@ xmi3n  nd   pdb  pd   VSS sg13_lv_nmos w=0.3u l=2u
 * leg steers the OTA whatever the sign of its offset, the tail leg biases the
 * OTA before the mirror conducts, and the pull-down leg discharges vg, which
 * the pMOS output stage of the OTA can only raise.
+* OTA output held off
+* Once the mirror biases the OTA, its output stage answers a pull on vg through
+* the Miller capacitor and cancels it, so vg crept at about 10 mV/us and the
+* wake took up to 32 us hot. xmio lifts o1 weakly while injecting, so the
+* pull-down moves vg unopposed, and fades with the other legs.
+xmio   o1   inj  VDD  VDD sg13_lv_pmos w=0.15u l=40u
 xmit   tail inj  VDD  VDD sg13_lv_pmos w=0.15u l=100u $ into the OTA tail, 44 to 68 nA
 xmib   b    inj  VDD  VDD sg13_lv_pmos w=0.2u l=150u  $ into node b, 38 nA at ss and -40 C
 xmik   kd   inj  VDD  VDD sg13_lv_pmos w=0.2u l=32u  $ pull-down bias
