@@ -45,6 +45,15 @@ xmi3p  inj  pdb  VDD  VDD sg13_lv_pmos w=0.3u l=2u
 xmi2n  inj  senb nd   VSS sg13_lv_nmos w=0.3u l=2u
 xmi3n  nd   pdb  pd   VSS sg13_lv_nmos w=0.3u l=2u
 
+* vg pull-up above the OTA input range
+* The OTA output hold lets vg overshoot after release. At ss, -40 C and
+* 1.08 V a and b then rose above 0.6 V, the input pair of the OTA cut off and
+* the core stayed at VREF 993 mV. xmcb turns off once b nears that range,
+* and xmex then pulls vg up until b is back inside it.
+xmcb   cb   b    VDD  VDD sg13_lv_pmos w=1u l=1u     $ on at every operating point
+xmcs   cb   lg   pd   VSS sg13_lv_nmos w=1u l=8u     $ half of I1, returns to pd
+xmex   vg   cb   VDD  VDD sg13_lv_pmos w=0.3u l=8u   $ weak, so the release holds
+
 * ------------------------------------------------------------------------------
 * Injector legs
 * ------------------------------------------------------------------------------
