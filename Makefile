@@ -81,6 +81,7 @@ wake:
 
 # The operating-point hints come from the slow corner, where Newton is hardest
 # to start; from there the operating point converges at every locked corner.
+# Its run at 1.32 V tells the nodes that follow the supply from the rest.
 NODESET_CORNER := ss_m40c_1v08
 # Only the deck that signoff writes is used: the rows it prints are not judged
 # here, so its exit code is not either.
@@ -88,7 +89,8 @@ nodeset:
 	mkdir -p $(BUILD)/logs
 	signoff sim signoff/semper_bias.toml wake --corner $(NODESET_CORNER) > $(BUILD)/logs/nodeset_wake.log 2>&1 || true
 	python3 tools/semper/nodeset.py \
-	    $(BUILD)/signoff/semper_bias.sim.wake/spec/wake/$(NODESET_CORNER)/run.sp benches/nodeset.inc
+	    $(BUILD)/signoff/semper_bias.sim.wake/spec/wake/$(NODESET_CORNER)/run.sp \
+	    $(BUILD)/signoff/semper_bias.sim.wake/spec/wake/$(NODESET_CORNER)_vdd_1.32/run.sp benches/nodeset.inc
 
 # ------------------------------------------------------------------------------
 # Crossings

@@ -72,3 +72,23 @@ def test_circuit_needs_a_control_block(tmp_path):
         nodeset.circuit(deck)
     deck.write_text("* title\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
     assert nodeset.circuit(deck) == "* title\nr1 a 0 1k\n"
+
+
+# ------------------------------------------------------------------------------
+# Split by a second supply
+# ------------------------------------------------------------------------------
+
+def test_a_second_supply_splits_by_how_far_each_node_follows_it():
+    low = {"xdut.vg": 0.4901, "xdut.xopen.a": 0.4842, "xdut.xopen.d1": 0.4338}
+    high = {"xdut.vg": 0.7298, "xdut.xopen.a": 0.4877, "xdut.xopen.d1": 0.4361}
+    lines = nodeset.nodeset_lines(low, 1.08, high, 1.32)
+    assert lines == [".nodeset v(xdut.vg)={vdd-0.5899}",
+                     ".nodeset v(xdut.xopen.a)=0.4842",
+                     ".nodeset v(xdut.xopen.d1)=0.4338"]
+
+
+def test_a_second_supply_must_hold_every_node_and_lie_higher():
+    with pytest.raises(SimulationError):
+        nodeset.nodeset_lines({"xdut.vg": 0.49, "xdut.a": 0.48}, 1.08, {"xdut.vg": 0.73}, 1.32)
+    with pytest.raises(SimulationError):
+        nodeset.nodeset_lines({"xdut.vg": 0.49}, 1.08, {"xdut.vg": 0.49}, 1.08)

@@ -2,7 +2,7 @@
 # ==============================================================================
 # nodeset.py  Writes benches/nodeset.inc from a settled enabled transient
 # ==============================================================================
-# usage: python3 tools/semper/nodeset.py RUN_DECK OUTPUT
+# usage: python3 tools/semper/nodeset.py RUN_DECK [HIGH_DECK] OUTPUT
 #
 # RUN_DECK is the deck that `signoff sim` left for the wake bench at one corner
 # (build/signoff/semper_bias.sim.wake/spec/wake/CORNER/run.sp): the kit's
@@ -11,6 +11,12 @@
 # corner, and the value of every node of the macro at the end of that
 # transient becomes a .nodeset line. Nodes above 0.42 VDD are written as their
 # drop below {vdd}, so that one file serves every supply.
+#
+# HIGH_DECK is the same corner's deck at another supply. Where it is given, a
+# node hangs from VDD when it moves by more than half the supply step between
+# the two runs, and from ground otherwise. Core nodes a and b sit at 0.45 VDD
+# at the slow corner; split by level, they were written as drops, which put
+# Newton above the OTA's input range at 1.32 V.
 
 import sys
 from pathlib import Path
@@ -25,6 +31,7 @@ PREFIX     = "xdut."
 RECORD     = "nodes.txt"
 DIGITS     = 4
 UPPER      = 0.42      # of VDD: nodes above, the mirror gate among them, hang from VDD
+FOLLOW     = 0.5       # of the supply step: nodes that move more hang from VDD
 
 
 def control(record):
@@ -69,11 +76,21 @@ def final_nodes(path):
     return nodes
 
 
-def nodeset_lines(nodes, vdd):
+def hangs_from_vdd(name, value, vdd, high, vdd_high):
+    if high is None:
+        return value > UPPER * vdd
+    if name not in high:
+        raise ngspice.SimulationError(f"{name} is missing from the run at {vdd_high:g} V")
+    return (high[name] - value) > FOLLOW * (vdd_high - vdd)
+
+
+def nodeset_lines(nodes, vdd, high=None, vdd_high=None):
+    if high is not None and not vdd_high > vdd:
+        raise ngspice.SimulationError(f"the second run must be at a higher supply than {vdd:g} V")
     lines = []
     for name in sorted(nodes):
         value = nodes[name]
-        if value > UPPER * vdd:
+        if hangs_from_vdd(name, value, vdd, high, vdd_high):
             lines.append(f".nodeset v({name})={{vdd-{vdd - value:.{DIGITS}f}}}")
         else:
             lines.append(f".nodeset v({name})={value:.{DIGITS}f}")
@@ -88,15 +105,20 @@ def supply(text):
     raise ngspice.SimulationError("the run deck sets no .param vdd")
 
 
-def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: nodeset.py RUN_DECK OUTPUT")
-    run_deck, output = Path(argv[1]), Path(argv[2])
+def settled(run_deck):
     body = circuit(run_deck)
-    vdd = supply(body)
     folder = run_deck.parent
     ngspice.run(body + control(RECORD), folder, "nodeset_source", timeout_s=600)
-    lines = nodeset_lines(final_nodes(folder / RECORD), vdd)
+    return final_nodes(folder / RECORD), supply(body)
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: nodeset.py RUN_DECK [HIGH_DECK] OUTPUT")
+    run_deck, output = Path(argv[1]), Path(argv[-1])
+    nodes, vdd = settled(run_deck)
+    high, vdd_high = settled(Path(argv[2])) if len(argv) == 4 else (None, None)
+    lines = nodeset_lines(nodes, vdd, high, vdd_high)
     corner = run_deck.parent.name
     header = [
         "* " + "=" * 78,
@@ -106,8 +128,8 @@ def main(argv):
         "* Every node of the macro at the end of a 40 us enabled transient of the",
         f"* wake deck at {corner}, code 31. The core also has a zero-current state,",
         "* and Newton started from zero or from a point only near the slow corner's",
-        "* stalls there, so every DC and AC bench starts from this point. Nodes above",
-        "* 0.42 VDD are given as their drop below it.",
+        "* stalls there, so every DC and AC bench starts from this point. Nodes that",
+        "* follow the supply are given as their drop below it.",
     ]
     output.write_text("\n".join(header + lines) + "\n")
     print(f"{output}: {len(lines)} nodes from {run_deck}")
