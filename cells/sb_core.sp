@@ -97,6 +97,11 @@ xmpxb  nx  pp  VDD VDD sg13_lv_pmos w=1u l=4u
 xmpxc  nx  pp  VDD VDD sg13_lv_pmos w=1u l=4u
 xmpxd  nx  pp  VDD VDD sg13_lv_pmos w=1u l=4u
 xmnxd  nx  nx  VSS VSS sg13_hv_nmos w=16u l=2u     $ x sink master
+* The power-down switches leak out of gin and nr by about the same amount, and
+* out of r4 and r5, so those pairs cancel. The one on g3 has no partner, and at
+* ff and 85 C its 5 nA both starves M3 and adds to the follower, which bent
+* VREF up by 5 mV. xlnx takes the matching share from the x sink.
+xlnx   nx  VSS VSS VSS sg13_lv_nmos w=1u l=0.5u    $ off, twice the g3 switch: g3 enters twice
 xmnx   x   nx  VSS VSS sg13_hv_nmos w=16u l=2u     $ sinks the M3 share at x
 xmpr   nr  vg  VDD VDD sg13_lv_pmos w=1u l=20u    $ I_REF / 8 from the mirror
 xmnr   nr  nr  VSS VSS sg13_hv_nmos w=16u l=2u     $ reference master
