@@ -1,13 +1,16 @@
 * ==============================================================================
 * sb_ota.sp  Two-stage Miller OTA holding a equal to b
 * ==============================================================================
-.subckt sb_ota VDD VSS inp inn vg out tail o1 nb
+.subckt sb_ota VDD VSS inp inn vg out tail o1 nb pd
 
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
 * Bias is copied from vg, so the amplifier has no current of its own until
-* the core runs. The start-up injector feeds the tail node directly.
+* the core runs. Every nMOS source and load resistor returns to pd, which the
+* control buffer holds at VSS while enabled and at VDD in power-down; with no
+* drain-source voltage left, the sinks and folds stop leaking (they drew 41 nA
+* at ff and 85 C with their sources on VSS). The start-up injector feeds the tail node directly.
 * Every offset here reaches VREF about 11 times (mismatch_terms), so the pair
 * runs at gm/I near 19 /V (25 at ss and -40 C) and the loads are held near
 * 4 /V by source resistors, not by area. A long load puts its gate capacitance
@@ -23,8 +26,8 @@ xmib   db   inn  tail VDD sg13_lv_pmos w=16u l=16u
 * resistors with 1 / I if the tail current moves.
 xmla   da   da   sla  VSS sg13_lv_nmos w=4u l=10u
 xmlb   db   db   slb  VSS sg13_lv_nmos w=4u l=10u
-xrla   sla  VSS  VSS rhigh w=2u l=1470u             $ about 1 MOhm, 2940 um2
-xrlb   slb  VSS  VSS rhigh w=2u l=1470u
+xrla   sla  pd   VSS rhigh w=2u l=1470u             $ about 1 MOhm, 2940 um2
+xrlb   slb  pd   VSS rhigh w=2u l=1470u
 
 * fold onto a pMOS-referenced node
 * xmu and xmu2 stay undegenerated: a source drop there pulled du 0.16 to 0.28 V
@@ -32,8 +35,8 @@ xrlb   slb  VSS  VSS rhigh w=2u l=1470u
 * of systematic offset that moved with the corner.
 xmla2  du   da   sla2 VSS sg13_lv_nmos w=4u l=10u   $ copy of the a side
 xmlb2  o1   db   slb2 VSS sg13_lv_nmos w=4u l=10u   $ sinks from o1
-xrla2  sla2 VSS  VSS rhigh w=2u l=1470u
-xrlb2  slb2 VSS  VSS rhigh w=2u l=1470u
+xrla2  sla2 pd   VSS rhigh w=2u l=1470u
+xrlb2  slb2 pd   VSS rhigh w=2u l=1470u
 xmu    du   du   VDD  VDD sg13_lv_pmos w=8u l=20u   $ load master
 xmu2   o1   du   VDD  VDD sg13_lv_pmos w=8u l=20u   $ sources into o1
 
@@ -59,17 +62,17 @@ xmoe   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
 xmof   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
 xmog   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
 xmoh   out  o1   VDD  VDD sg13_lv_pmos w=4u l=10u
-xmn2a  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u   $ sink, eight units of the bias
-xmn2b  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
-xmn2c  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
-xmn2d  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
-xmn2e  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
-xmn2f  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
-xmn2g  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
-xmn2h  out  nb   VSS  VSS sg13_lv_nmos w=1u l=10u
+xmn2a  out  nb   pd   VSS sg13_lv_nmos w=1u l=10u   $ sink, eight units of the bias
+xmn2b  out  nb   pd   VSS sg13_lv_nmos w=1u l=10u
+xmn2c  out  nb   pd   VSS sg13_lv_nmos w=1u l=10u
+xmn2d  out  nb   pd   VSS sg13_lv_nmos w=1u l=10u
+xmn2e  out  nb   pd   VSS sg13_lv_nmos w=1u l=10u
+xmn2f  out  nb   pd   VSS sg13_lv_nmos w=1u l=10u
+xmn2g  out  nb   pd   VSS sg13_lv_nmos w=1u l=10u
+xmn2h  out  nb   pd   VSS sg13_lv_nmos w=1u l=10u
 xmpb   nb   vg   sb   VDD sg13_lv_pmos w=3u l=10u   $ bias leg from the mirror
 xrsb   sb   VDD  VSS rhigh w=1u l=600u              $ about 0.8 MOhm, degenerates it
-xmnb   nb   nb   VSS  VSS sg13_lv_nmos w=1u l=10u   $ bias master
+xmnb   nb   nb   pd   VSS sg13_lv_nmos w=1u l=10u   $ bias master
 
 * ------------------------------------------------------------------------------
 * Compensation

@@ -87,7 +87,8 @@ xmkls  kl   senb pd   VSS sg13_lv_nmos w=1u l=0.5u   $ only while injecting
 * on the pair's gates discharge into pdb, which is low in power-down and at
 * VDD while enabled: their gate-source voltage is then negative and each leaks
 * well under 1 nA at ff and 85 C. With the source on VSS they leaked 2 to 5 nA
-* there whatever the channel length.
+* there whatever the channel length. The OTA's nMOS return to pd, so its sink
+* gate nb is pulled up to that rail by a pMOS, not down to VSS.
 xsvg   vg   pdb  VDD  VDD sg13_lv_pmos w=1u l=0.5u   $ mirror off
 xso1   o1   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ OTA output stage off
 xspp   pp   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ PTAT master off
@@ -96,7 +97,7 @@ xssen  sen  pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ sense node low
 xssp   sp   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ sense master off
 xsb    b    pd   pdb  VSS sg13_lv_nmos w=0.5u l=0.5u $ pair gates
 xsd1   d1   pd   pdb  VSS sg13_lv_nmos w=0.5u l=0.5u
-xsnb   nb   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ OTA sink gate
+xsnb   nb   pdb  pd   VDD  sg13_lv_pmos w=0.5u l=0.5u $ OTA sink gate, up to its source
 xsnr   nr   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ translinear gates
 xsgin  gin  pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u
 xsg3   g3   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u

@@ -19,7 +19,14 @@ The resize widened the OTA devices, which accounts for the growth.
 
 ## Fix
 
-Open and listed in signoff/pending. The switches can only bring a gate to
-ground, where the kit's low-threshold nMOS still leaks, so the remaining
-levers are a series switch in the OTA sink and fold legs or shorter widths
-there.
+Every nMOS source and load resistor of the OTA (the sink units, the bias
+master, the loads and the folds) now returns to the control buffer's pd
+output instead of VSS: pd sits at VSS while enabled and at VDD in power-down,
+so those devices see no drain-source voltage and stop leaking. The switch on
+the sink gate nb became a pMOS that pulls nb up to pd. With PD high the macro
+draws 69.0 nA at ff_85c_1v32 and 3.1 nA at tt_27c_1v20 (wake bench, idd_pd_na,
+`signoff sim -j 3 --samples 0 --corner C signoff/semper_bias.toml wake`, one
+corner at a time, schematic). The loop and supply rejection at typical held
+(loop pm 71.2 deg, psrr 45.9 dB at 10 kHz, same command with loop and psrr).
+The PD wake became faster (12.8 us at typical, 17.6 before), because the
+OTA's sinks no longer start from a node that the switch held on ground.
