@@ -1,7 +1,7 @@
 * ==============================================================================
 * sb_ota.sp  Two-stage Miller OTA holding a equal to b
 * ==============================================================================
-.subckt sb_ota VDD VSS inp inn vg out tail o1 nb pd
+.subckt sb_ota VDD VSS inp inn vg out tail o1 nb pd pdb
 
 * ------------------------------------------------------------------------------
 * Input stage
@@ -10,14 +10,21 @@
 * the core runs. Every nMOS source and load resistor returns to pd, which the
 * control buffer holds at VSS while enabled and at VDD in power-down; with no
 * drain-source voltage left, the sinks and folds stop leaking (they drew 41 nA
-* at ff and 85 C with their sources on VSS). The start-up injector feeds the tail node directly.
+* at ff and 85 C with their sources on VSS). The start-up injector feeds the
+* tail node directly, and in power-down sb_startup holds it low.
 * Every offset here reaches VREF about 11 times (mismatch_terms), so the pair
 * runs at gm/I near 19 /V (25 at ss and -40 C) and the loads are held near
 * 4 /V by source resistors, not by area. A long load puts its gate capacitance
 * on da and db, and loads of 8u/20u left 34 degrees of phase margin at ss.
 xmt    tail vg   VDD  VDD sg13_lv_pmos w=2u l=10u   $ tail, I_leg / 2
-xmia   da   inp  tail VDD sg13_lv_pmos w=16u l=16u  $ pair, 256 um2
-xmib   db   inn  tail VDD sg13_lv_pmos w=16u l=16u
+* In weak inversion most of the pair's gate capacitance is to its well, which
+* sits on VDD and so couples the supply into a and b, whose impedances differ.
+* At 16u/16u the rejection at 10 kHz fell to 23.6 dB at ss and -40 C; half the
+* channel length halves that capacitance, at 1.4 times the pair's share of
+* the untrimmed sigma. Wells on the tail instead cost rejection at typical and
+* the wake (pair-well-supply-rejection note).
+xmia   da   inp  tail VDD sg13_lv_pmos w=16u l=8u   $ pair, 128 um2
+xmib   db   inn  tail VDD sg13_lv_pmos w=16u l=8u
 
 * degenerated loads
 * Each source resistor drops about 0.2 V at I_leg / 4 (0.23 V at ss and -40 C,
@@ -39,6 +46,10 @@ xrla2  sla2 pd   VSS rhigh w=2u l=1470u
 xrlb2  slb2 pd   VSS rhigh w=2u l=1470u
 xmu    du   du   VDD  VDD sg13_lv_pmos w=8u l=20u   $ load master
 xmu2   o1   du   VDD  VDD sg13_lv_pmos w=8u l=20u   $ sources into o1
+* With the folds' resistors on pd, nothing held du in power-down and the
+* slow corner's operating point did not converge. xsdu pulls it up
+* as xso1 (in sb_startup) does o1, and the two match each other's leakage.
+xsdu   du   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ fold master off
 
 * ------------------------------------------------------------------------------
 * Output stage

@@ -88,7 +88,10 @@ xmkls  kl   senb pd   VSS sg13_lv_nmos w=1u l=0.5u   $ only while injecting
 * VDD while enabled: their gate-source voltage is then negative and each leaks
 * well under 1 nA at ff and 85 C. With the source on VSS they leaked 2 to 5 nA
 * there whatever the channel length. The OTA's nMOS return to pd, so its sink
-* gate nb is pulled up to that rail by a pMOS, not down to VSS.
+* gate nb is pulled up to that rail by a pMOS, not down to VSS. The OTA's tail
+* goes low: with the loads on pd the tail and the pair's drains otherwise
+* floated between off devices and the slow corner's power-down operating
+* point did not converge. Pulled up instead, the pair's gates tunnelled 40 nA.
 xsvg   vg   pdb  VDD  VDD sg13_lv_pmos w=1u l=0.5u   $ mirror off
 xso1   o1   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ OTA output stage off
 xspp   pp   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ PTAT master off
@@ -97,7 +100,8 @@ xssen  sen  pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ sense node low
 xssp   sp   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ sense master off
 xsb    b    pd   pdb  VSS sg13_lv_nmos w=0.5u l=0.5u $ pair gates
 xsd1   d1   pd   pdb  VSS sg13_lv_nmos w=0.5u l=0.5u
-xsnb   nb   pdb  pd   VDD  sg13_lv_pmos w=0.5u l=0.5u $ OTA sink gate, up to its source
+xsnb   nb   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ OTA sink gate
+xstl   tail pd   pdb  VSS  sg13_lv_nmos w=0.5u l=0.5u $ OTA tail low, so the pair's drains cannot float
 xsnr   nr   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u $ translinear gates
 xsgin  gin  pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u
 xsg3   g3   pd   VSS  VSS sg13_lv_nmos w=0.5u l=0.5u

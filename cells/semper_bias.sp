@@ -11,7 +11,7 @@
 
 xctrl  VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 pd_buf pdb sh4 sh3 sh2 sh1 sh0 sb_ctrl
 xstart VDD VSS pd_buf pdb vg tail b o1 nb d1 pp p4 gin nr g3 r4 r5 VREF sb_startup
-xota   VDD VSS a b vg drive tail o1 nb pd_buf sb_ota
+xota   VDD VSS a b vg drive tail o1 nb pd_buf pdb sb_ota
 xmir   VDD VSS vg a b d1 r4 r5 VREF s sb_mirror
 xcore  VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 VREF s sb_core
 * The trim dummies' gates hang from pdb, not VDD: their gate tunnelling drew

@@ -248,7 +248,7 @@ def drift_sweep(setup, search, supply):
     values = ngspice.read_values(text, names)
 
     if abs(values["vref_trim"] - search.vrefs[search.code]) > SAME_POINT_V:
-        raise BenchError(f"VREF at code {search.code}, {TRIM_TEMP_C:g} C and {TRIM_TEMP_C:g} V is {values['vref_trim']:.9g} V "
+        raise BenchError(f"VREF at code {search.code}, {TRIM_TEMP_C:g} C and {TRIM_SUPPLY_V:g} V is {values['vref_trim']:.9g} V "
                          f"here and {search.vrefs[search.code]:.9g} V in the trim search, so the sample or the code differs")
     return DriftSweep(grid, np.array([values[f"vref_temp{index}"] for index in range(len(grid))]))
 
