@@ -87,11 +87,13 @@ xmkls  kl   senb pd   VSS sg13_lv_nmos w=1u l=0.5u   $ only while injecting
 * on the pair's gates discharge into pdb, which is low in power-down and at
 * VDD while enabled: their gate-source voltage is then negative and each leaks
 * well under 1 nA at ff and 85 C. With the source on VSS they leaked 2 to 5 nA
-* there whatever the channel length. The OTA's nMOS return to pd, so its sink
-* gate nb is pulled up to that rail by a pMOS, not down to VSS. The OTA's tail
-* goes low: with the loads on pd the tail and the pair's drains otherwise
-* floated between off devices and the slow corner's power-down operating
-* point did not converge. Pulled up instead, the pair's gates tunnelled 40 nA.
+* there whatever the channel length. The OTA's nMOS sources return to pd, and
+* its sink gate nb goes to VSS: their gate-source voltage is then -VDD. With
+* nb pulled up to pd instead the sinks turned on hard at the PD edge and the
+* wake after PD took 21 to 24 us. The OTA's tail goes low: with the loads on
+* pd the tail and the pair's drains otherwise floated between off devices and
+* the slow corner's power-down operating point did not converge. Pulled up
+* instead, the pair's gates tunnelled 40 nA.
 xsvg   vg   pdb  VDD  VDD sg13_lv_pmos w=1u l=0.5u   $ mirror off
 xso1   o1   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ OTA output stage off
 xspp   pp   pdb  VDD  VDD sg13_lv_pmos w=0.5u l=0.5u $ PTAT master off
