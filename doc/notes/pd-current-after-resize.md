@@ -19,14 +19,23 @@ The resize widened the OTA devices, which accounts for the growth.
 
 ## Fix
 
-Every nMOS source and load resistor of the OTA (the sink units, the bias
-master, the loads and the folds) now returns to the control buffer's pd
-output instead of VSS: pd sits at VSS while enabled and at VDD in power-down,
-so those devices see no drain-source voltage and stop leaking. The switch on
-the sink gate nb became a pMOS that pulls nb up to pd. With PD high the macro
-draws 69.0 nA at ff_85c_1v32 and 3.1 nA at tt_27c_1v20 (wake bench, idd_pd_na,
-`signoff sim -j 3 --samples 0 --corner C signoff/semper_bias.toml wake`, one
-corner at a time, schematic). The loop and supply rejection at typical held
-(loop pm 71.2 deg, psrr 45.9 dB at 10 kHz, same command with loop and psrr).
-The PD wake became faster (12.8 us at typical, 17.6 before), because the
-OTA's sinks no longer start from a node that the switch held on ground.
+The OTA's nMOS sources and load resistors (the sink units, the bias master,
+the loads and the folds) return to the control buffer's pd output instead of
+VSS. pd sits at VSS while enabled and at VDD in power-down, so those devices
+see no drain-source voltage there and stop leaking. The sink gate nb stays
+pulled to VSS, which leaves the sinks at a gate-source voltage of -VDD.
+
+Two side effects had to be mended. With every load on pd, the OTA's tail and
+the pair's drains floated between off devices in power-down, and the
+operating point at ss_m40c_1v08 and 27 C did not converge (the drift bench's
+trim search fell back to a transient operating point), so the tail is now
+pulled low into pdb in power-down and a switch holds the fold master du at
+VDD, as one already held o1. Pulling the tail up instead drew 40 nA of gate
+tunnelling through the pair. A pull-up of nb to pd turned the sinks on hard
+at the PD edge and stretched the wake after PD to 21 to 24 us, so nb went
+back to VSS.
+
+With PD high the macro now draws 79.1 nA at ff_85c_1v32 and 3.7 nA at
+tt_27c_1v20 (wake bench, idd_pd_na, `signoff sim -j 3 --samples 0 --corner
+tt_27c_1v20,ss_m40c_1v08,ff_85c_1v32 signoff/semper_bias.toml wake`,
+schematic, with the pair of 16u/8u from the pair-well supply rejection note).

@@ -33,6 +33,21 @@ release point, stopping the pull-downs at release) each moved one corner under
 
 ## Fix
 
-Open. The three rows are listed in signoff/pending. A faster loop (higher
-unity-gain frequency) shortens every wake, and a release that ignores the
-charge coupled in by the ramp would take 1 to 2 us off the ramp wake.
+The OTA's input pair went from 16u/16u to 16u/8u for supply rejection at the
+slow corner (pair-well supply rejection note). Half the gate area on a and b
+raised the loop's unity-gain frequency from 34 to 41 kHz at tt_27c_1v20 and
+from 47 to 58 kHz at ss_m40c_1v08 (loop bench), and every wake now meets the
+margin (`signoff sim -j 3 --samples 0 --corner
+tt_27c_1v20,ss_m40c_1v08,ff_85c_1v32 signoff/semper_bias.toml wake`,
+schematic, code 31, the power-down current fix included):
+
+| corner | after the ramp (us) | after PD (us) |
+|---|---|---|
+| tt_27c_1v20 | 15.9 | 14.0 |
+| ss_m40c_1v08 | 19.4 | 15.7 |
+| ff_85c_1v32 | 13.3 | 14.5 |
+| ss_m40c_1v08 at 1.32 V | 21.1 | 17.2 |
+| ff_85c_1v32 at 1.08 V | 14.2 | 17.0 |
+
+The injector fired once in every wake. The crossings are rerun separately
+(doc/crossings.md).
