@@ -11,7 +11,7 @@ Semper-bias is a curvature-compensated, all-CMOS, current-mode 600 mV voltage re
       |        ^ a, b                                                     |
       +-> sb_core: M1 (8 units) and M2, replicas M6 and M7, translinear   |
       |            PTAT-squared generator cascoded from VREF              |
-      +-> sb_startup: sense on vg, injector into tail, b and a vg pull-down,
+      +-> sb_startup: sense on M2, injector into tail, b and a vg pull-down,
       |               power-down switches                                 |
       +-> sb_trim: R6 base and binary segments shunted at the ground end <+
                  VREF --> 5 pF load
@@ -66,11 +66,11 @@ Each block is one hand-written SPICE subcircuit in cells/, and the top level is 
 | block | ports | added to the plan |
 |---|---|---|
 | sb_ctrl | VDD VSS PD TRIM4..TRIM0 pd_buf pdb sh4..sh0 | pd is named pd_buf, because ngspice folds PD and pd together |
-| sb_startup | VDD VSS pd pdb vg tail b o1 nb d1 pp p4 gin nr g3 r4 r5 VREF | every gate that power-down ties |
-| sb_ota | VDD VSS inp inn vg out tail o1 nb | out (opened by the loop bench), o1 and nb for power-down |
-| sb_mirror | VDD VSS vg a b d1 r4 r5 out | none |
-| sb_core | VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 ref | translinear nodes for power-down, ref for the cascodes |
-| sb_trim | out VSS VDD sh4..sh0 | none |
+| sb_startup | VDD VSS pd pdb vg tail b o1 nb d1 pp p4 gin nr g3 r4 r5 VREF | every node that power-down ties |
+| sb_ota | VDD VSS inp inn vg out tail o1 nb pd pdb | out (opened by the loop bench), o1 and nb for power-down, pd as the return of its sinks and folds, pdb for the fold master's switch |
+| sb_mirror | VDD VSS vg a b d1 r4 r5 out s | s, the core's source node, as the return of R1 to R5 |
+| sb_core | VDD VSS vg b d1 r4 r5 pp p4 gin nr g3 ref s | translinear nodes for power-down, ref for the cascodes, s for the lifted pair's sources |
+| sb_trim | out VSS VDD sh4..sh0 | none; the top level ties the VDD port to pdb, which holds its dummy switches off in power-down |
 | semper_bias_open | the macro's pins, drive, vg | the macro with the OTA output brought out for the loop bench |
 
 The translinear generator in sb_core holds no local feedback loop: its input diode, follower, floating diode and output device are driven from current sources, and its only return path runs through M6, M7, R4 and R5 into a and b, inside the OTA loop that the loop bench opens with the correction in place.
