@@ -8,16 +8,17 @@ The wake, loop, psrr and startup benches run outside CI at every process corner 
 
 ## 2 Results
 
-The injector fired once in every wake, and every startup run ended with the pair at its operating point. The misses fall in four groups, each listed in signoff/pending.
+The figures below are from `make crossings` on the circuit of commit 59f1bc8 (the OTA pair at 16u/8u, its sinks and folds returned to pd). The injector fired once in every wake, every startup run ended with the pair at its operating point, and the power-down current stayed at or under 79.1 nA, within the budget of 100 nA at every crossing. The misses fall in five groups, each listed in signoff/pending.
 
 | group | crossings | figure | block |
 |---|---|---|---|
-| slow wake | 12 of 24 crossings, worst at ss with bcs passives, -40 C, 1.08 V and at ff with wcs passives, 85 C | 25.5 to 43.6 us against 25 | start-up, OTA loop speed, see the wake margin note |
-| operating point | 14 of 24 crossings | VREF at code 16 from 496 to 966 mV against 558 to 652; trimmed 623.6 mV at ss with bcs and 577.3 mV at ff with wcs | core, trim range |
-| rejection and stability | ss at -40 C and 1.08 V; ss, bcs, 85 C, 1.08 V | psrr_10k down to -9.7 dB, psrr_1m 1.7 dB, phase margin -4.7 degrees | OTA and core |
-| power-down current | ff at 85 C and 1.32 V | 105.6 and 106.5 nA against the budget of 100 | OTA leakage, see the power-down current note |
+| slow wake | ff with wcs passives at 85 C, both supplies; fs at 85 C and 1.08 V | after PD 30.8 and 27.7 us, after the ramp 33.0, 30.5 and 26.6 us, against 25 | start-up and OTA loop speed, hot with weak passives (hot low-supply wake note) |
+| untrimmed process spread | ss with bcs and ff with wcs passives | VREF at code 16 682.7 and 534.4 mV, trimmed 623.9 mV at code 0 and 577.2 mV at code 31, outside 598 to 602 | core, untrimmed process spread note |
+| rejection, hot and slow | ss at 85 C and 1.08 V, typical and bcs passives | psrr_10k 29.1 and 22.5 dB against 30 | OTA tail headroom at the low supply |
+| operating point not found | ss at -40 C with typical and bcs passives, both supplies; ss, bcs, 85 C, 1.32 V; ff, wcs, 85 C, 1.32 V | ngspice reached the DC and AC decks' operating point only through its transient fallback, with the injector half on (inj at 0.69 V at ss, -40 C, 1.08 V) and VREF at 679 to 1200 mV, so the loop, psrr and wake_final figures there are void | operating-point hints, which come from ss_m40c_1v08 with its wcs passives |
+| supply current | ss with bcs passives at 85 C | up to 17.2 uA | quoted as signoff printed it; the specification bounds the supply current at typical only |
 
-The wake_final figure reads thousands of per cent at ss and -40 C with typical or bcs passives and 360 % at ss, bcs, 85 C, 1.08 V: the deck's operating point lands on another state there, and the loop and psrr benches read VREF up to 966 mV at the same kind of crossing. The supply current row holds only at typical and is quoted as signoff printed it.
+The wake transients settle at every crossing, the void operating points included. VREF at code 16 moves from 529.9 to 689.8 mV over the crossings whose operating point converged, which the loop_operating_point window of 558 to 652 mV reports as 14 misses; most of that is the process spread of the untrimmed reference, not a wrong state.
 
 ## 3 Figures by corner
 
@@ -29,58 +30,58 @@ The figures at each corner are listed below (runs in build/signoff/crossings.sim
 
 | corner | pd_us | ramp_us | inject_fires_pd | inject_fires_ramp | inject_na | release_share | idd_pd_na | final_error_pct |
 |---|---|---|---|---|---|---|---|---|
-| ss_m40c_1v08_typ | 25.522 | 22.03 | 1 | 1 | 1.2478e-08 | 1.8751 | 1.0295 | 78940 |
-| ss_m40c_1v32_typ | 12.992 | 15.72 | 1 | 1 | 1.2561e-08 | 2.3111 | 1.5103 | 42768 |
-| ss_85c_1v08_typ | 16.641 | 23.046 | 1 | 1 | 7.9279e-05 | 0.84408 | 11.042 | 0.00013649 |
-| ss_85c_1v32_typ | 10.696 | 26.309 | 1 | 1 | 7.9874e-05 | 0.9851 | 12.979 | 0.0014379 |
-| ff_m40c_1v08_typ | 16.152 | 17.791 | 1 | 1 | 3.8625e-06 | 1.3239 | 3.8168 | 0.00015299 |
-| ff_m40c_1v32_typ | 14.873 | 18.647 | 1 | 1 | 3.9955e-06 | 1.3568 | 9.0278 | 0.00010545 |
-| ff_85c_1v08_typ | 22.948 | 30.992 | 1 | 1 | 0.0057289 | 0.84334 | 85.391 | 0.011598 |
-| ff_85c_1v32_typ | 15.945 | 29.19 | 1 | 1 | 0.0057491 | 0.93943 | 106.54 | 0.0079422 |
-| sf_m40c_1v08_typ | 16.299 | 14.179 | 1 | 1 | 8.0404e-07 | 1.8155 | 1.4585 | 7.679e-05 |
-| sf_m40c_1v32_typ | 12.7 | 15.589 | 1 | 1 | 8.2459e-07 | 1.33 | 2.516 | 0.00012935 |
-| sf_85c_1v08_typ | 19.953 | 26.234 | 1 | 1 | 0.0012539 | 0.85452 | 27.649 | 0.00068953 |
-| sf_85c_1v32_typ | 13.876 | 25.876 | 1 | 1 | 0.0013067 | 0.95651 | 33.302 | 0.0015185 |
-| fs_m40c_1v08_typ | 13.755 | 19.077 | 1 | 1 | 4.5845e-08 | 1.4549 | 2.1739 | 0.00010174 |
-| fs_m40c_1v32_typ | 13.814 | 19.434 | 1 | 1 | 4.6333e-08 | 1.1974 | 4.8346 | 0.00016561 |
-| fs_85c_1v08_typ | 23.253 | 32.796 | 1 | 1 | 0.00023917 | 0.85217 | 38.191 | 0.013487 |
-| fs_85c_1v32_typ | 10.148 | 29.873 | 1 | 1 | 0.00023269 | 0.99277 | 47.058 | 0.0095818 |
-| ss_m40c_1v08_bcs | 40.389 | 43.615 | 1 | 1 | 1.2486e-08 | 1.3625 | 1.1066 | 63428 |
-| ff_m40c_1v08_wcs | 15.435 | 24.386 | 1 | 1 | 3.8626e-06 | 1.3552 | 3.8273 | 0.0010308 |
-| ss_m40c_1v32_bcs | 11.583 | 8.84 | 1 | 1 | 1.2561e-08 | 1.4425 | 1.5009 | 72203 |
-| ff_m40c_1v32_wcs | 15.389 | 26.187 | 1 | 1 | 3.9955e-06 | 1.339 | 9.0371 | 0.0018494 |
-| ss_85c_1v08_bcs | 25.573 | 27.45 | 1 | 1 | 7.9257e-05 | 0.89029 | 11.113 | 360.04 |
-| ff_85c_1v08_wcs | 30.321 | 38.332 | 1 | 1 | 0.0057293 | 0.79791 | 84.527 | 0.11767 |
-| ss_85c_1v32_bcs | 13.485 | 19.886 | 1 | 1 | 7.9873e-05 | 0.97309 | 13.063 | 7.4398e-05 |
-| ff_85c_1v32_wcs | 25.453 | 36.144 | 1 | 1 | 0.0057496 | 0.91259 | 105.6 | 0.073168 |
+| ss_m40c_1v08_typ | 16.254 | 16.149 | 1 | 1 | 1.2478e-08 | 1.1228 | 0.27338 | 1.4669e+05 |
+| ss_m40c_1v32_typ | 12.304 | 14.753 | 1 | 1 | 1.256e-08 | 0.56961 | 0.73346 | 2.7577e+05 |
+| ss_85c_1v08_typ | 15.319 | 17.813 | 1 | 1 | 7.925e-05 | 0.92846 | 4.9993 | 1.9659e-05 |
+| ss_85c_1v32_typ | 16.742 | 20.113 | 1 | 1 | 7.9844e-05 | 0.91442 | 6.4583 | 8.6229e-05 |
+| ff_m40c_1v08_typ | 14.605 | 11.561 | 1 | 1 | 3.8618e-06 | 1.3015 | 3.1459 | 9.9829e-05 |
+| ff_m40c_1v32_typ | 12.07 | 14.223 | 1 | 1 | 3.9945e-06 | 1.1882 | 8.7023 | 6.2513e-05 |
+| ff_85c_1v08_typ | 20.761 | 24.586 | 1 | 1 | 0.0056947 | 0.88004 | 58.998 | 0.0013349 |
+| ff_85c_1v32_typ | 19.719 | 22.823 | 1 | 1 | 0.0057209 | 0.85681 | 79.091 | 0.00082554 |
+| sf_m40c_1v08_typ | 13.877 | 12.663 | 1 | 1 | 8.0391e-07 | 1.17 | 0.70162 | 3.1953e-05 |
+| sf_m40c_1v32_typ | 11.857 | 14.247 | 1 | 1 | 8.2444e-07 | 0.82924 | 1.7852 | 3.9307e-05 |
+| sf_85c_1v08_typ | 16.343 | 19.46 | 1 | 1 | 0.0012524 | 0.93074 | 19.188 | 0.00012746 |
+| sf_85c_1v32_typ | 14.263 | 19.077 | 1 | 1 | 0.0013052 | 0.95491 | 24.22 | 8.9456e-05 |
+| fs_m40c_1v08_typ | 14.667 | 13.43 | 1 | 1 | 4.5842e-08 | 1.1481 | 1.4533 | 5.2614e-05 |
+| fs_m40c_1v32_typ | 12.26 | 15.021 | 1 | 1 | 4.633e-08 | 0.83426 | 4.2666 | 0.00015513 |
+| fs_85c_1v08_typ | 23.878 | 26.63 | 1 | 1 | 0.00023847 | 0.82374 | 19.044 | 0.0018055 |
+| fs_85c_1v32_typ | 20.681 | 23.537 | 1 | 1 | 0.00023217 | 0.84513 | 26.971 | 0.00092918 |
+| ss_m40c_1v08_bcs | 23.092 | 23.038 | 1 | 1 | 1.2477e-08 | 1.4433 | 0.27311 | 2.53e+05 |
+| ff_m40c_1v08_wcs | 10.975 | 20.333 | 1 | 1 | 3.862e-06 | 0.96511 | 3.1463 | 0.00034599 |
+| ss_m40c_1v32_bcs | 11.269 | 10.998 | 1 | 1 | 1.256e-08 | 1.3311 | 0.73314 | 2.7684e+05 |
+| ff_m40c_1v32_wcs | 16.026 | 21.827 | 1 | 1 | 3.9948e-06 | 0.88646 | 8.7022 | 0.00041342 |
+| ss_85c_1v08_bcs | 22.521 | 22.814 | 1 | 1 | 7.923e-05 | 1.0928 | 4.9998 | 9553.4 |
+| ff_85c_1v08_wcs | 30.77 | 33.01 | 1 | 1 | 0.0057033 | 0.75224 | 58.981 | 0.029912 |
+| ss_85c_1v32_bcs | 13.866 | 12.548 | 1 | 1 | 7.9829e-05 | 0.9844 | 6.4588 | 9608.4 |
+| ff_85c_1v32_wcs | 27.741 | 30.479 | 1 | 1 | 0.005728 | 0.80438 | 79.071 | 0.017207 |
 
 The verdict of signoff over these corners is quoted below.
 
 ```
-row wake_pd, missed on the schematic: 40.3893 us (at most 25) at ss_m40c_1v08_bcs; 24 values from 10.148 to 40.389, 5 outside
-row wake_ramp, missed on the schematic: 43.61518 us (at most 25) at ss_m40c_1v08_bcs; 24 values from 8.84 to 43.615, 12 outside
-row startup_release, met on the schematic: 0.005749566 nA (at most 1) at ff_85c_1v32_wcs; 24 values from 1.2478e-08 to 0.0057496
-row supply_current, missed on the schematic: 17.20061 uA (at most 12) at ss_85c_1v32_bcs; 24 values from 6.0835 to 17.201, 6 outside
-row pd_current, met on the schematic: 106.543 nA (at most 200) at ff_85c_1v32_typ; 24 values from 1.0295 to 106.54
-row wake_pd_margin, missed on the schematic: 40.3893 us (at most 20) at ss_m40c_1v08_bcs; 24 values from 10.148 to 40.389, 7 outside
-row wake_ramp_margin, missed on the schematic: 43.61518 us (at most 20) at ss_m40c_1v08_bcs; 24 values from 8.84 to 43.615, 15 outside
+row wake_pd, missed on the schematic: 30.77003 us (at most 25) at ff_85c_1v08_wcs; 24 values from 10.975 to 30.77, 2 outside
+row wake_ramp, missed on the schematic: 33.00973 us (at most 25) at ff_85c_1v08_wcs; 24 values from 10.998 to 33.01, 3 outside
+row startup_release, met on the schematic: 0.005728026 nA (at most 1) at ff_85c_1v32_wcs; 24 values from 1.2477e-08 to 0.005728
+row supply_current, missed on the schematic: 17.20563 uA (at most 12) at ss_85c_1v32_bcs; 24 values from 6.0847 to 17.206, 6 outside
+row pd_current, met on the schematic: 79.0911 nA (at most 200) at ff_85c_1v32_typ; 24 values from 0.27311 to 79.091
+row wake_pd_margin, missed on the schematic: 30.77003 us (at most 20) at ff_85c_1v08_wcs; 24 values from 10.975 to 30.77, 7 outside
+row wake_ramp_margin, missed on the schematic: 33.00973 us (at most 20) at ff_85c_1v08_wcs; 24 values from 10.998 to 33.01, 11 outside
 row inject_once_pd, met on the schematic: 1 (at most 1) at ss_m40c_1v08_typ; 24 values from 1 to 1
 row inject_once_ramp, met on the schematic: 1 (at most 1) at ss_m40c_1v08_typ; 24 values from 1 to 1
-row wake_pd_crossed, missed on the schematic: 25.45306 us (at most 25) at ff_85c_1v08_wcs vdd=1.32; 24 values from 10.148 to 25.453, 2 outside
-row wake_ramp_crossed, missed on the schematic: 36.14416 us (at most 25) at ff_85c_1v08_wcs vdd=1.32; 24 values from 8.84 to 36.144, 12 outside
-row release_crossed, met on the schematic: 0.005749566 nA (at most 1) at ff_85c_1v08_wcs vdd=1.32; 24 values from 1.2561e-08 to 0.0057496
+row wake_pd_crossed, missed on the schematic: 27.74062 us (at most 25) at ff_85c_1v08_wcs vdd=1.32; 24 values from 11.269 to 27.741, 2 outside
+row wake_ramp_crossed, missed on the schematic: 30.47876 us (at most 25) at ff_85c_1v08_wcs vdd=1.32; 24 values from 10.998 to 30.479, 2 outside
+row release_crossed, met on the schematic: 0.005728026 nA (at most 1) at ff_85c_1v08_wcs vdd=1.32; 24 values from 1.256e-08 to 0.005728
 row inject_once_crossed, met on the schematic: 1 (at most 1) at ss_m40c_1v08_typ vdd=1.32; 24 values from 1 to 1
-row wake_final_crossed, missed on the schematic: 72203.49 % (at most 0.5) at ss_m40c_1v08_bcs vdd=1.32; 24 values from 7.4398e-05 to 72203, 4 outside
-row wake_pd_crossed_hot, missed on the schematic: 40.3893 us (at most 25) at ss_m40c_1v08_bcs vdd=1.08; 24 values from 13.755 to 40.389, 8 outside
-row wake_ramp_crossed_hot, missed on the schematic: 43.61518 us (at most 25) at ss_m40c_1v08_bcs vdd=1.08; 24 values from 14.179 to 43.615, 12 outside
-row release_crossed_hot, met on the schematic: 0.005729342 nA (at most 1) at ff_85c_1v08_wcs vdd=1.08; 24 values from 1.2478e-08 to 0.0057293
+row wake_final_crossed, missed on the schematic: 276840.2 % (at most 0.5) at ss_m40c_1v08_bcs vdd=1.32; 24 values from 3.9307e-05 to 2.7684e+05, 6 outside
+row wake_pd_crossed_hot, missed on the schematic: 30.77003 us (at most 25) at ff_85c_1v08_wcs vdd=1.08; 24 values from 10.975 to 30.77, 2 outside
+row wake_ramp_crossed_hot, missed on the schematic: 33.00973 us (at most 25) at ff_85c_1v08_wcs vdd=1.08; 24 values from 11.561 to 33.01, 4 outside
+row release_crossed_hot, met on the schematic: 0.005703316 nA (at most 1) at ff_85c_1v08_wcs vdd=1.08; 24 values from 1.2477e-08 to 0.0057033
 row inject_once_crossed_hot, met on the schematic: 1 (at most 1) at ss_m40c_1v08_typ vdd=1.08; 24 values from 1 to 1
-row wake_final_crossed_hot, missed on the schematic: 78939.68 % (at most 0.5) at ss_m40c_1v08_typ vdd=1.08; 24 values from 7.679e-05 to 78940, 6 outside
-row pd_current_budget, missed on the schematic: 106.543 nA (at most 100) at ff_85c_1v32_typ; 24 values from 1.0295 to 106.54, 2 outside
-row leak_vref_switch, met on the schematic: 2.699194e-07 nA (at most 1) at ff_85c_1v32_wcs; 24 values from 4.4022e-19 to 2.6992e-07
-row leak_b_switch, met on the schematic: 7.886656e-05 nA (at most 1) at ff_85c_1v32_wcs; 24 values from 4.9644e-15 to 7.8867e-05
-row leak_d1_switch, met on the schematic: 0.0008844552 nA (at most 1) at ff_85c_1v32_wcs; 24 values from 5.5646e-14 to 0.00088446
-row wake_final, missed on the schematic: 78939.68 % (at most 0.5) at ss_m40c_1v08_typ; 24 values from 7.4398e-05 to 78940, 5 outside
+row wake_final_crossed_hot, missed on the schematic: 253003.9 % (at most 0.5) at ss_m40c_1v08_bcs vdd=1.08; 24 values from 1.9659e-05 to 2.53e+05, 6 outside
+row pd_current_budget, met on the schematic: 79.0911 nA (at most 100) at ff_85c_1v32_typ; 24 values from 0.27311 to 79.091
+row leak_vref_switch, met on the schematic: 3.416277e-07 nA (at most 1) at ff_85c_1v32_wcs; 24 values from 4.9326e-19 to 3.4163e-07
+row leak_b_switch, met on the schematic: 7.835522e-05 nA (at most 1) at ff_85c_1v32_wcs; 24 values from 5.5634e-15 to 7.8355e-05
+row leak_d1_switch, met on the schematic: 0.0008761699 nA (at most 1) at ff_85c_1v32_wcs; 24 values from 6.2379e-14 to 0.00087617
+row wake_final, missed on the schematic: 276840.2 % (at most 0.5) at ss_m40c_1v32_bcs; 24 values from 1.9659e-05 to 2.7684e+05, 6 outside
 ```
 
 ### loop
@@ -89,36 +90,36 @@ The figures at each corner are listed below (runs in build/signoff/crossings.sim
 
 | corner | pm_deg | ugf_khz | vref_op_mv |
 |---|---|---|---|
-| ss_m40c_1v08_typ | 48.662 | 58.698 | 573.25 |
-| ss_m40c_1v32_typ | 70.965 | 61.148 | 626.03 |
-| ss_85c_1v08_typ | 53.7 | 29.025 | 660.66 |
-| ss_85c_1v32_typ | 70.865 | 30.203 | 661.06 |
-| ff_m40c_1v08_typ | 70.992 | 43.322 | 552.1 |
-| ff_m40c_1v32_typ | 71.663 | 43.696 | 553.37 |
-| ff_85c_1v08_typ | 70.279 | 24.808 | 552.65 |
-| ff_85c_1v32_typ | 70.777 | 25.059 | 553.35 |
-| sf_m40c_1v08_typ | 67.82 | 52.616 | 636.92 |
-| sf_m40c_1v32_typ | 71.199 | 53.537 | 638.66 |
-| sf_85c_1v08_typ | 67.009 | 28.952 | 634.88 |
-| sf_85c_1v32_typ | 71.079 | 29.469 | 635.89 |
-| fs_m40c_1v08_typ | 69.61 | 44.888 | 573.89 |
-| fs_m40c_1v32_typ | 71.843 | 45.653 | 575.18 |
-| fs_85c_1v08_typ | 68.144 | 24.722 | 572.27 |
-| fs_85c_1v32_typ | 71.082 | 25.152 | 572.83 |
-| ss_m40c_1v08_bcs | -4.6717 | 104.84 | 716.43 |
-| ff_m40c_1v08_wcs | 74.164 | 36.71 | 541.99 |
-| ss_m40c_1v32_bcs | 67.783 | 64.127 | 676.54 |
-| ff_m40c_1v32_wcs | 74.8 | 37.068 | 543.3 |
-| ss_85c_1v08_bcs | 332.39 | 0.019983 | 966.28 |
-| ff_85c_1v08_wcs | 71.878 | 20.535 | 535.19 |
-| ss_85c_1v32_bcs | 67.385 | 37.413 | 690.38 |
-| ff_85c_1v32_wcs | 72.198 | 20.753 | 535.94 |
+| ss_m40c_1v08_typ | 36.057 | 89.276 | 678.77 |
+| ss_m40c_1v32_typ | 77.344 | 56.777 | 640.38 |
+| ss_85c_1v08_typ | 61.719 | 34.821 | 660.43 |
+| ss_85c_1v32_typ | 72.765 | 36.287 | 661.34 |
+| ff_m40c_1v08_typ | 75.04 | 52.75 | 552.47 |
+| ff_m40c_1v32_typ | 75.677 | 53.454 | 553.71 |
+| ff_85c_1v08_typ | 71.93 | 28.74 | 548.79 |
+| ff_85c_1v32_typ | 72.233 | 29.133 | 549.27 |
+| sf_m40c_1v08_typ | 73.923 | 65.544 | 637.31 |
+| sf_m40c_1v32_typ | 75.845 | 67.007 | 639.03 |
+| sf_85c_1v08_typ | 70.998 | 34.53 | 634.68 |
+| sf_85c_1v32_typ | 72.834 | 35.21 | 635.71 |
+| fs_m40c_1v08_typ | 74.568 | 54.929 | 574.21 |
+| fs_m40c_1v32_typ | 75.965 | 56.03 | 575.46 |
+| fs_85c_1v08_typ | 71.192 | 29.166 | 570.85 |
+| fs_85c_1v32_typ | 72.515 | 29.715 | 571.32 |
+| ss_m40c_1v08_bcs | -40.353 | 152.84 | 804.2 |
+| ff_m40c_1v08_wcs | 79.015 | 44.385 | 542.32 |
+| ss_m40c_1v32_bcs | 70.843 | 86.424 | 679.52 |
+| ff_m40c_1v32_wcs | 79.672 | 45.06 | 543.6 |
+| ss_85c_1v08_bcs | 47.528 | 43.407 | 689.79 |
+| ff_85c_1v08_wcs | 73.768 | 23.218 | 529.86 |
+| ss_85c_1v32_bcs | 284.88 | 0.28751 | 1200.2 |
+| ff_85c_1v32_wcs | 76.641 | 32.493 | 637.97 |
 
 The verdict of signoff over these corners is quoted below.
 
 ```
-row stability, missed on the schematic: -4.6717 deg (at least 50) at ss_m40c_1v08_bcs; 24 values from -4.6717 to 332.39, 2 outside
-row loop_operating_point, missed on the schematic: 966.2833 mV (at least 558, at most 652) at ss_85c_1v08_bcs; 24 values from 535.19 to 966.28, 14 outside
+row stability, missed on the schematic: -40.3528 deg (at least 50) at ss_m40c_1v08_bcs; 24 values from -40.353 to 284.88, 3 outside
+row loop_operating_point, missed on the schematic: 1200.16 mV (at least 558, at most 652) at ss_85c_1v32_bcs; 24 values from 529.86 to 1200.2, 14 outside
 ```
 
 ### psrr
@@ -127,37 +128,37 @@ The figures at each corner are listed below (runs in build/signoff/crossings.sim
 
 | corner | db_10k | db_1m | vref_op_mv |
 |---|---|---|---|
-| ss_m40c_1v08_typ | -9.6966 | 33.063 | 575.06 |
-| ss_m40c_1v32_typ | 39.928 | 31.352 | 628.99 |
-| ss_85c_1v08_typ | 20.705 | 33.97 | 660.66 |
-| ss_85c_1v32_typ | 45.525 | 33.267 | 661.06 |
-| ff_m40c_1v08_typ | 43.351 | 32.59 | 552.1 |
-| ff_m40c_1v32_typ | 42.942 | 32.232 | 553.37 |
-| ff_85c_1v08_typ | 41.387 | 34.225 | 552.65 |
-| ff_85c_1v32_typ | 45.944 | 33.987 | 553.35 |
-| sf_m40c_1v08_typ | 36.266 | 32.156 | 636.92 |
-| sf_m40c_1v32_typ | 41.275 | 31.664 | 638.66 |
-| sf_85c_1v08_typ | 38.179 | 33.701 | 634.88 |
-| sf_85c_1v32_typ | 46.422 | 33.423 | 635.89 |
-| fs_m40c_1v08_typ | 40.479 | 32.488 | 573.89 |
-| fs_m40c_1v32_typ | 43.984 | 31.993 | 575.18 |
-| fs_85c_1v08_typ | 46.882 | 34.246 | 572.27 |
-| fs_85c_1v32_typ | 43.602 | 33.832 | 572.83 |
-| ss_m40c_1v08_bcs | 10.311 | 34.742 | 713.39 |
-| ff_m40c_1v08_wcs | 42.052 | 33.016 | 541.99 |
-| ss_m40c_1v32_bcs | 43.435 | 31.257 | 675.97 |
-| ff_m40c_1v32_wcs | 40.723 | 32.741 | 543.3 |
-| ss_85c_1v08_bcs | -0.030548 | 1.6785 | 966.28 |
-| ff_85c_1v08_wcs | 38.895 | 34.677 | 535.19 |
-| ss_85c_1v32_bcs | 48.999 | 33.53 | 495.96 |
-| ff_85c_1v32_wcs | 44.222 | 34.512 | 535.94 |
+| ss_m40c_1v08_typ | 16.318 | 29.623 | 678.57 |
+| ss_m40c_1v32_typ | 41.643 | 31.181 | 640.44 |
+| ss_85c_1v08_typ | 29.087 | 31.727 | 660.43 |
+| ss_85c_1v32_typ | 38.805 | 32.61 | 661.33 |
+| ff_m40c_1v08_typ | 40.026 | 32.171 | 552.47 |
+| ff_m40c_1v32_typ | 43.608 | 31.812 | 553.71 |
+| ff_85c_1v08_typ | 35.928 | 33.761 | 548.79 |
+| ff_85c_1v32_typ | 38.902 | 33.528 | 549.27 |
+| sf_m40c_1v08_typ | 39.698 | 31.562 | 637.31 |
+| sf_m40c_1v32_typ | 42.945 | 31.213 | 639.03 |
+| sf_85c_1v08_typ | 39.512 | 32.822 | 634.68 |
+| sf_85c_1v32_typ | 39.49 | 32.849 | 635.71 |
+| fs_m40c_1v08_typ | 40.547 | 31.935 | 574.21 |
+| fs_m40c_1v32_typ | 43.201 | 31.523 | 575.46 |
+| fs_85c_1v08_typ | 37.804 | 33.501 | 570.85 |
+| fs_85c_1v32_typ | 38 | 33.29 | 571.32 |
+| ss_m40c_1v08_bcs | -13.541 | 23.973 | 804.2 |
+| ff_m40c_1v08_wcs | 38.737 | 32.807 | 542.32 |
+| ss_m40c_1v32_bcs | 43.416 | 30.22 | 679.55 |
+| ff_m40c_1v32_wcs | 42.221 | 32.521 | 543.6 |
+| ss_85c_1v08_bcs | 22.463 | 27.635 | 689.79 |
+| ff_85c_1v08_wcs | 33.884 | 34.42 | 529.86 |
+| ss_85c_1v32_bcs | 0.38291 | 1.4271 | 1200.2 |
+| ff_85c_1v32_wcs | 36.88 | 34.238 | 637.95 |
 
 The verdict of signoff over these corners is quoted below.
 
 ```
-row psrr_10k, missed on the schematic: -9.696622 dB (at least 30) at ss_m40c_1v08_typ; 24 values from -9.6966 to 48.999, 4 outside
-row psrr_1m, missed on the schematic: 1.678542 dB (at least 20) at ss_85c_1v08_bcs; 24 values from 1.6785 to 34.742, 1 outside
-row psrr_operating_point, missed on the schematic: 966.2834 mV (at least 558, at most 652) at ss_85c_1v08_bcs; 24 values from 495.96 to 966.28, 14 outside
+row psrr_10k, missed on the schematic: -13.54075 dB (at least 30) at ss_m40c_1v08_bcs; 24 values from -13.541 to 43.608, 5 outside
+row psrr_1m, missed on the schematic: 1.427102 dB (at least 20) at ss_85c_1v32_bcs; 24 values from 1.4271 to 34.42, 1 outside
+row psrr_operating_point, missed on the schematic: 1200.16 mV (at least 558, at most 652) at ss_85c_1v32_bcs; 24 values from 529.86 to 1200.2, 14 outside
 ```
 
 ### startup
@@ -166,30 +167,30 @@ The figures at each corner are listed below (runs in build/signoff/crossings.sim
 
 | corner | started | pair_ratio | start_us |
 |---|---|---|---|
-| ss_m40c_1v08_typ | 1 | 7.9533 | 21.25 |
-| ss_m40c_1v32_typ | 1 | 7.9522 | 11.415 |
-| ss_85c_1v08_typ | 1 | 7.9458 | 17.584 |
-| ss_85c_1v32_typ | 1 | 7.9423 | 15.396 |
-| ff_m40c_1v08_typ | 1 | 7.9407 | 14.699 |
-| ff_m40c_1v32_typ | 1 | 7.9496 | 12.565 |
-| ff_85c_1v08_typ | 1 | 7.9128 | 22.985 |
-| ff_85c_1v32_typ | 1 | 7.9231 | 17.031 |
-| sf_m40c_1v08_typ | 1 | 7.9436 | 12.11 |
-| sf_m40c_1v32_typ | 1 | 7.9507 | 12.176 |
-| sf_85c_1v08_typ | 1 | 7.9353 | 20.434 |
-| sf_85c_1v32_typ | 1 | 7.9422 | 16.041 |
-| fs_m40c_1v08_typ | 1 | 7.944 | 14.94 |
-| fs_m40c_1v32_typ | 1 | 7.9503 | 12.748 |
-| fs_85c_1v08_typ | 1 | 7.9247 | 23.614 |
-| fs_85c_1v32_typ | 1 | 7.9313 | 14.856 |
-| ss_m40c_1v08_bcs | 0 | 7.9269 | 35.038 |
-| ff_m40c_1v08_wcs | 1 | 7.9442 | 12.908 |
-| ss_m40c_1v32_bcs | 1 | 7.948 | 11.576 |
-| ff_m40c_1v32_wcs | 1 | 7.9537 | 16.563 |
-| ss_85c_1v08_bcs | 1 | 7.9592 | 25.333 |
-| ff_85c_1v08_wcs | 1 | 7.9015 | 29.317 |
-| ss_85c_1v32_bcs | 1 | 7.9396 | 9.8287 |
-| ff_85c_1v32_wcs | 1 | 7.916 | 25.376 |
+| ss_m40c_1v08_typ | 1 | 7.9543 | 16.01 |
+| ss_m40c_1v32_typ | 1 | 7.9569 | 11.055 |
+| ss_85c_1v08_typ | 1 | 7.9448 | 15.45 |
+| ss_85c_1v32_typ | 1 | 7.9468 | 17.057 |
+| ff_m40c_1v08_typ | 1 | 7.946 | 13.327 |
+| ff_m40c_1v32_typ | 1 | 7.9541 | 11.509 |
+| ff_85c_1v08_typ | 1 | 7.9105 | 20.982 |
+| ff_85c_1v32_typ | 1 | 7.9198 | 19.775 |
+| sf_m40c_1v08_typ | 1 | 7.9492 | 13.625 |
+| sf_m40c_1v32_typ | 1 | 7.9557 | 11.586 |
+| sf_85c_1v08_typ | 1 | 7.9363 | 16.746 |
+| sf_85c_1v32_typ | 1 | 7.9434 | 14.886 |
+| fs_m40c_1v08_typ | 1 | 7.9489 | 13.977 |
+| fs_m40c_1v32_typ | 1 | 7.9544 | 11.605 |
+| fs_85c_1v08_typ | 1 | 7.9283 | 24.485 |
+| fs_85c_1v32_typ | 1 | 7.9347 | 20.931 |
+| ss_m40c_1v08_bcs | 1 | 7.9573 | 22.701 |
+| ff_m40c_1v08_wcs | 1 | 7.9488 | 16.279 |
+| ss_m40c_1v32_bcs | 1 | 7.9536 | 10.973 |
+| ff_m40c_1v32_wcs | 1 | 7.9577 | 18.19 |
+| ss_85c_1v08_bcs | 1 | 7.9535 | 22.227 |
+| ff_85c_1v08_wcs | 1 | 7.8982 | 29.894 |
+| ss_85c_1v32_bcs | 1 | 7.9445 | 13.538 |
+| ff_85c_1v32_wcs | 1 | 7.9114 | 27.211 |
 
 No row of startup is judged at these corners without mismatch.
 
@@ -199,13 +200,13 @@ The figures at each corner are listed below (runs in build/signoff/crossings.sim
 
 | corner | vref_untrimmed_mv | vref_trimmed_mv | code |
 |---|---|---|---|
-| ss_m40c_1v08_bcs | 682.34 | 623.55 | 0 |
-| ff_85c_1v32_wcs | 534.46 | 577.32 | 31 |
+| ss_m40c_1v08_bcs | 682.68 | 623.87 | 0 |
+| ff_85c_1v32_wcs | 534.37 | 577.21 | 31 |
 
 The verdict of signoff over these corners is quoted below.
 
 ```
-row accuracy, missed on the schematic: 623.5526 mV (at least 598, at most 602) at ss_m40c_1v08_bcs; 2 values from 577.32 to 623.55, 2 outside
-row vref_typical, missed on the schematic: 682.3427 mV (at least 594, at most 606) at ss_m40c_1v08_bcs; 2 values from 534.46 to 682.34, 2 outside
-row trim_centre, missed on the schematic: 682.3427 mV (at least 575, at most 635) at ss_m40c_1v08_bcs; 2 values from 534.46 to 682.34, 2 outside
+row accuracy, missed on the schematic: 623.8708 mV (at least 598, at most 602) at ss_m40c_1v08_bcs; 2 values from 577.21 to 623.87, 2 outside
+row vref_typical, missed on the schematic: 682.684 mV (at least 594, at most 606) at ss_m40c_1v08_bcs; 2 values from 534.37 to 682.68, 2 outside
+row trim_centre, missed on the schematic: 682.684 mV (at least 575, at most 635) at ss_m40c_1v08_bcs; 2 values from 534.37 to 682.68, 2 outside
 ```
