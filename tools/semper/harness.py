@@ -118,7 +118,9 @@ def driver_cells(setup):
 
 def circuit(setup, title, supply, pd_input, trim_inputs):
     # PD and TRIM reach the macro through kit inverters, so each source carries
-    # the complement of its pin.
+    # the complement of its pin. The inverters sit on their own rail, as in the
+    # wake deck: on the macro's supply behind rsup, the PD edge of one drift
+    # sample stopped with 'Timestep too small' at node vdd.
     lines = [f"* {title}",
              f'.include "{setup.header}"',
              f'.include "{setup.netlist}"',
@@ -129,11 +131,12 @@ def circuit(setup, title, supply, pd_input, trim_inputs):
              f".temp {TRIM_TEMP_C:g}",
              "vsup     vsrc      0     dc {supply}",
              "rsup     vsrc      vdd   10",
+             "vdrv     vdrv      0     dc {supply}",
              f"vpd      pd_in     0     {pd_input}",
-             "xpd      pd        pd_in     vdd  0  sg13g2_inv_1"]
+             "xpd      pd        pd_in     vdrv 0  sg13g2_inv_1"]
     for bit in reversed(range(TRIM_BITS)):
         lines += [f"vtrim{bit}   trim{bit}_in  0     {trim_inputs[bit]}",
-                  f"xtrim{bit}   trim{bit}     trim{bit}_in  vdd  0  sg13g2_inv_1"]
+                  f"xtrim{bit}   trim{bit}     trim{bit}_in  vdrv 0  sg13g2_inv_1"]
     lines += ["xdut     vdd  0  pd  trim4  trim3  trim2  trim1  trim0  vref  semper_bias",
               "cload    vref      0     5p",
               ""]
@@ -220,6 +223,7 @@ def settled_vref(temp, supply, code, name):
     # One wake from power-down at one temperature, VREF averaged over the end.
     levels = code_levels(code, supply)
     return [f"alter vsup dc = {supply:.6g}",
+            f"alter vdrv dc = {supply:.6g}",
             f"alter vpd pwl = [ 0 0 {PD_RELEASE_S:g} 0 {PD_RELEASE_S + EDGE_S:g} {supply:.6g} ]",
             *[f"alter vtrim{bit} dc = {level:.6g}" for bit, level in levels.items()],
             f"option temp = {temp:g}",
