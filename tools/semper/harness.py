@@ -119,8 +119,9 @@ def driver_cells(setup):
 def circuit(setup, title, supply, pd_input, trim_inputs):
     # PD and TRIM reach the macro through kit inverters, so each source carries
     # the complement of its pin. The inverters sit on their own rail, as in the
-    # wake deck: on the macro's supply behind rsup, the PD edge of one drift
-    # sample stopped with 'Timestep too small' at node vdd.
+    # wake deck. cdec decouples vdd: behind rsup alone that node had a time
+    # constant of picoseconds, and the PD edge of some drift runs stopped with
+    # 'Timestep too small' at node vdd.
     lines = [f"* {title}",
              f'.include "{setup.header}"',
              f'.include "{setup.netlist}"',
@@ -131,6 +132,7 @@ def circuit(setup, title, supply, pd_input, trim_inputs):
              f".temp {TRIM_TEMP_C:g}",
              "vsup     vsrc      0     dc {supply}",
              "rsup     vsrc      vdd   10",
+             "cdec     vdd       0     10p",
              "vdrv     vdrv      0     dc {supply}",
              f"vpd      pd_in     0     {pd_input}",
              "xpd      pd        pd_in     vdrv 0  sg13g2_inv_1"]
