@@ -34,6 +34,7 @@ WINDOW_S      = 2e-6
 SETTLE_S      = 35e-6
 STEP_S        = 20e-9
 MAX_STEP_S    = 100e-9
+PIN_LOAD_F    = 50e-15
 
 TIMEOUT_S     = 900
 
@@ -119,9 +120,8 @@ def driver_cells(setup):
 def circuit(setup, title, supply, pd_input, trim_inputs):
     # PD and TRIM reach the macro through kit inverters, so each source carries
     # the complement of its pin. The inverters sit on their own rail, as in the
-    # wake deck. cdec decouples vdd: behind rsup alone that node had a time
-    # constant of picoseconds, and the PD edge of some drift runs stopped with
-    # 'Timestep too small' at node vdd.
+    # wake deck, and each pin net carries 50 fF of wire: unloaded, the PD
+    # driver's output edge stopped some drift runs with 'Timestep too small'.
     lines = [f"* {title}",
              f'.include "{setup.header}"',
              f'.include "{setup.netlist}"',
@@ -132,13 +132,14 @@ def circuit(setup, title, supply, pd_input, trim_inputs):
              f".temp {TRIM_TEMP_C:g}",
              "vsup     vsrc      0     dc {supply}",
              "rsup     vsrc      vdd   10",
-             "cdec     vdd       0     10p",
              "vdrv     vdrv      0     dc {supply}",
              f"vpd      pd_in     0     {pd_input}",
-             "xpd      pd        pd_in     vdrv 0  sg13g2_inv_1"]
+             "xpd      pd        pd_in     vdrv 0  sg13g2_inv_1",
+             f"cpd      pd        0     {PIN_LOAD_F:g}"]
     for bit in reversed(range(TRIM_BITS)):
         lines += [f"vtrim{bit}   trim{bit}_in  0     {trim_inputs[bit]}",
-                  f"xtrim{bit}   trim{bit}     trim{bit}_in  vdrv 0  sg13g2_inv_1"]
+                  f"xtrim{bit}   trim{bit}     trim{bit}_in  vdrv 0  sg13g2_inv_1",
+                  f"ctrim{bit}   trim{bit}     0     {PIN_LOAD_F:g}"]
     lines += ["xdut     vdd  0  pd  trim4  trim3  trim2  trim1  trim0  vref  semper_bias",
               "cload    vref      0     5p",
               ""]

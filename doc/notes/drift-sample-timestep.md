@@ -13,22 +13,24 @@ temperatures of that sample settled, at 599.07 mV at -20 C and 599.01 mV at
 
 At 1.006 us only the bench's PD driver was moving: its input was at 0.36 V on
 the way up, and no node of the macro had yet left its power-down value. The
-same sample and temperature, rerun alone, stopped at the same point, and it
-settled at 599.05 mV with any one of these changes: rsup shorted, an edge of
-50 ns instead of 20 ns, a largest step of 50 ns, 10 pF on vdd, or the driver
-inverters on a rail of their own. The last was tried first and did not hold:
-over the next 30 seeds the run without mismatch stopped at -25 C and sample
-6 at the same time, both with trouble at node vdd. The supply node behind the
-10 Ohm of rsup carries only the macro's junction and gate capacitance, a time
-constant of picoseconds against steps of nanoseconds, and the time-step
-control fails on it at the driver's switching point. It is a failure of the
-deck, not a state of the macro.
+same sample and temperature, rerun alone, stopped at the same point. Two
+changes were tried on the drift bench over 30 seeds and did not hold: with
+the driver inverters on a rail of their own, the run without mismatch stopped
+at -25 C and sample 6 at -10 C; with 10 pF more on vdd, the run without
+mismatch stopped at -15 C and sample 5 at -10 C, all between 1.006 and
+1.009 us and with trouble at node vdd. With the PD driver replaced by an
+ideal edge the run settled, so the stop comes from the kit inverter's output
+edge into the bare gate of the macro's input buffer, a few femtofarads, which
+the time-step control could not follow. It is a failure of the deck, not a
+state of the macro.
 
 ## Fix
 
-The DC decks (trim search, drift sweep, core_terms and mismatch_terms) put
-10 pF on vdd, as a supply's decoupling would be, and their drivers sit on a
-rail of their own (vdrv) as in the wake and psrr decks; the drift sweep alters
-that rail with the supply. Both stopped runs then settled, at 599.05 mV
-(sample 14, -15 C) and 601.99 mV (no mismatch, -25 C), in decks rebuilt from
-their drift runs.
+Each pin net of the DC decks (trim search, drift sweep, core_terms and
+mismatch_terms) carries 50 fF to ground for its wire, as a routed PD or TRIM
+net would, and the drivers sit on a rail of their own (vdrv) as in the wake
+and psrr decks; the drift sweep alters that rail with the supply. The five
+stopped runs, rebuilt alone from their drift runs with the pin load, settled
+at 599.05 mV (sample 14, -15 C), 601.99 mV (no mismatch, -25 C), 601.67 mV
+(no mismatch, -15 C) and 599.44 mV (sample 5, -10 C); sample 6 was not rerun
+alone.
