@@ -86,3 +86,73 @@ The plan of the macro was reviewed by reading alone, against the specification a
      - None needed. The OTA output is built as a pMOS common source, and the diode-master form is not used.
      - Locked rows stability and psrr_10k, on the form as built.
      - Handled.
+
+Second round
+============
+
+The first cut was simulated at its operating points (DC at -40, 27 and 85 C at each locked corner, code 16), and what that showed revised the plan's core, start-up and project rows. The plan so revised was read once more against the specification. Findings E1 to E4 come from the first cut's runs, D1 to D5 from that reading. The table below gives each with its cover and status in the same form as the first round. Figures are from schematic runs of ``signoff sim --samples 0`` (one bench, the three locked corners) unless a status says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 33 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix as built, or reason for none
+     - test or run that covers it
+     - status
+   * - E1
+     - The translinear squarer does not square. Its product I_in I_3 / (I_F I_4) read 0.86 to 1.15 against the 2.0 of its sizes, and I6/I2 stayed at 0.69 to 0.78 at every temperature, so the correction was only an extra PTAT current and the drift read 517, 237 and 994 ppm/C.
+     - serious
+     - The loop moved to sg13_hv devices in weak inversion, fed from hv mirrors, with R4 = R5 = R2. The loop diode and output sources are lifted on rhigh towards an inversion coefficient of 0.1, and a leak that only the g3 power-down switch had is matched at the x sink master (drift design note, attempts 5 to 19).
+     - Design bench core_terms, locked rows drift and vref_range at the three corners.
+     - Drift met: @DRIFT@. The plan's own targets for the loop are not: the product stays 12 to 15 % above its design value and I6/I2 at 27 C is 0.857 (ss), 0.946 (tt) and 1.021 (ff) (core_terms, drift design note).
+   * - E2
+     - The pair ran in moderate inversion, so (V(b) - V(d1)) / T rose 16 % over temperature and VREF bowed by 5 to 7 mV.
+     - serious
+     - The pair unit is 4.2u/3u, which keeps M2 at an inversion coefficient of 0.29 at ff and 85 C. M1's drain is lifted above its gate by Rl and a PTAT sink, so M1 stays saturated with 5.7 VT of drain-source voltage there.
+     - core_terms, drift rows, the stretch row drift_typical.
+     - Fixed. core_terms gives a bow of -0.50, +0.42 and -2.53 mV at tt, ss and ff, within the 3 mV of the plan. The stretch figure at typical is @DRIFT_TT@ ppm/C against 40 and stays printed as missed.
+   * - E3
+     - The slope of V(b) moves with process, so VREF's slope ran from -0.02 to +0.82 mV/K from ss to ff and no single trim at 27 C could hold 150 ppm/C at both.
+     - serious
+     - The correction and the first-order balance R2/R1 were set at the three corners together on the drift bench (R1 404 um, R2 to R5 688 um).
+     - core_terms at three corners, the drift rows, the crossings.
+     - Drift met at the three locked corners. The chord slope still spreads by 0.149 mV/K from ss to ff against the plan's 0.13, and the untrimmed VREF at code 16 leaves the trim_centre window at ss and ff (untrimmed process spread note).
+   * - E4
+     - The untrimmed sigma was 19.1 mV against a budget of 5.5 mV, and 2 of 30 mismatch samples rested at -40 C in a state where the pair is off, which a VREF window counted as started.
+     - serious
+     - The OTA and mirror were resized with the design bench mismatch_terms (mismatch budget note). The start-up releases on a copy of M2's current (xmsb), so the flat state cannot release it, and the startup bench judges started on the pair's current at its settled value.
+     - untrimmed_sigma, accuracy_mismatch, project rows accuracy_mismatch_corners and startup_yield_cold, drift_spread, mismatch_terms.
+     - @E4@
+   * - D1
+     - The OTA cannot pull vg down, and a pull-down of 0.4 uA on about 10 pF would take 17 us for 0.7 V at ss and -40 C.
+     - serious
+     - Not built as the plan sized it. A pull-down of 3 to 4 uA slewed vg past the operating point in 0.6 us and the core died after release, because the Miller capacitor loads vg only once the OTA is biased (pulldown slew note). The supply-driven leg sinks 0.2 to 0.6 uA and a second sink copies the leaker master (0.12 to 0.38 uA), which rises when hot.
+     - Locked rows wake_pd and wake_ramp, project rows wake_pd_margin and wake_ramp_margin (20 us).
+     - @D1@
+   * - D2
+     - Lowering the mirror legs' gm/I for matching costs saturation voltage that the OTA tail, sharing vg, must match, and more gate area on vg slows the loop.
+     - moderate
+     - The a and b legs are 10u/25u, the output leg four 3.77u/10u units, and the OTA tail 2u/10u. The pair's wells stay on VDD and the pair is 16u/8u, because at 16u/16u its gate capacitance to the well coupled the supply into a and b and cost 6 dB below the specification at ss (pair-well supply rejection note).
+     - mismatch_terms, untrimmed_sigma, stability, psrr_10k, the crossing at ss, -40 C, 1.08 V.
+     - @D2@
+   * - D3
+     - The rule of poles at eight times f_u cannot hold at d1 once M1 grows for matching, but d1 is a pole-zero doublet.
+     - moderate
+     - d1 is budgeted by its phase at f_u. The pair unit was set to 4.2u/3u for a faster doublet (drift design note, attempt 16).
+     - Locked row stability, wake rows.
+     - @D3@
+   * - D4
+     - Near the bottom of weak inversion M1's gate-source voltage falls below 4 VT at ff and 85 C, a cascode tied to the diode cannot lift M1's drain, and a lift by a drop adds its own mismatch.
+     - moderate
+     - M1 and M2 drains are lifted by Rl times a PTAT sink current each. The lift holds headroom and drift, but each sink's threshold mismatch becomes pair offset (lift sink mismatch note).
+     - core_terms, mismatch_terms, accuracy_mismatch.
+     - @D4@
+   * - D5
+     - A leaker of (VDD - VGS) / R follows the supply and the sense does not, so at ss, -40 C and 1.32 V the first cut never released, its injector stayed on at 0.83 uA and VREF swung from 590 to 734 mV through the wake.
+     - serious
+     - The leaker is a peaking source on its own master, nVT ln(I1 A2 / (A1 I2)) / R, which follows I_M2 over temperature and resistor corners and the supply only through the logarithm (leaker follows supply note).
+     - Project rows wake_pd_crossed, wake_ramp_crossed, release_crossed, inject_once_crossed and wake_final_crossed at ss, -40 C, 1.32 V and their hot twins at ff, 85 C, 1.08 V; doc/crossings.md.
+     - @D5@

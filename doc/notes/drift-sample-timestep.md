@@ -29,8 +29,8 @@ state of the macro.
 Each pin net of the DC decks (trim search, drift sweep, core_terms and
 mismatch_terms) carries 50 fF to ground for its wire, as a routed PD or TRIM
 net would, and the drivers sit on a rail of their own (vdrv) as in the wake
-and psrr decks; the drift sweep alters that rail with the supply. The five
+and psrr decks; the drift sweep alters that rail with the supply. Four of the five
 stopped runs, rebuilt alone from their drift runs with the pin load, settled
 at 599.05 mV (sample 14, -15 C), 601.99 mV (no mismatch, -25 C), 601.67 mV
-(no mismatch, -15 C) and 599.44 mV (sample 5, -10 C); sample 6 was not rerun
+(no mismatch, -15 C) and 599.44 mV (sample 5, -10 C); the fifth (sample 6) was not rerun
 alone.
