@@ -67,11 +67,23 @@ xmpla  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u     $ I_PTAT into the sink master
 xmplb  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
 xmplc  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
 xmpld  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
-xmnl   nl  nl  VSS VSS sg13_hv_nmos w=8u l=4u     $ sink master
-xml1   g1  nl  VSS VSS sg13_hv_nmos w=8u l=4u 
-xml2   g2  nl  VSS VSS sg13_hv_nmos w=8u l=4u 
-xml6   g6  nl  VSS VSS sg13_hv_nmos w=8u l=4u 
-xml7   g7  nl  VSS VSS sg13_hv_nmos w=8u l=4u 
+xmnl   nl  nl  snl VSS sg13_hv_nmos w=8u l=4u     $ sink master
+xml1   g1  nl  sn1 VSS sg13_hv_nmos w=8u l=4u     $ gm/I near 23 /V, 32 um2
+xml2   g2  nl  sn2 VSS sg13_hv_nmos w=8u l=4u
+xml6   g6  nl  sn6 VSS sg13_hv_nmos w=8u l=4u
+xml7   g7  nl  sn7 VSS sg13_hv_nmos w=8u l=4u
+
+* sink source resistors
+* Each sink's current error reaches VREF as an offset of the pair. The 43 mV
+* across each source resistor at 27 C halves a sink's effective gm/I, to about
+* 12 /V. More drop, or sinks in moderate inversion, left too little
+* drain-source at g1 at ff and 85 C (0.13 V here) and the drift turned up
+* there. Raising s instead cost supply rejection at ss and -40 C.
+xrdl   snl VSS VSS rhigh w=1u l=260u              $ about 0.36 MOhm
+xrd1   sn1 VSS VSS rhigh w=1u l=260u
+xrd2   sn2 VSS VSS rhigh w=1u l=260u
+xrd6   sn6 VSS VSS rhigh w=1u l=260u
+xrd7   sn7 VSS VSS rhigh w=1u l=260u
 
 * ------------------------------------------------------------------------------
 * PTAT and reference copies
