@@ -13,7 +13,10 @@ bench are not.
 
 ## 1 Present figures
 
-The figures below are from the drift bench on the sizes of attempt 19
+Attempts 20 to 23 changed only the lift sinks and are recorded with their
+drift figures in the note "Lift sinks and the pair's offset gain set the
+untrimmed sigma", section 4. The figures below are from the drift bench on
+the sizes of attempt 19
 (`signoff sim --samples 0 --corner C signoff/semper_bias.toml drift`, one
 corner at a time, schematic).
 
@@ -74,6 +77,7 @@ down. A figure is given only where a run made it.
 | 18 | lift sinks halved from 16u/4u to 8u/4u so the slow-corner wake meets 25 us | figures not kept |
 | merge | OTA and mirror resized for mismatch (pair 16u/16u, a and b legs 10u/25u, output leg 4 x 3.77u/10u, Cc about 5.6 pF) joined to the core of attempt 18 | 42.9 / 112.6 / 158.1 ppm/C at tt / ss / ff |
 | 19 | off sg13_lv nMOS of 1u/0.5u on the x sink master nx, matching the leak of the power-down switch on g3 | 50.1 / 115.4 / 116.2 ppm/C at tt / ss / ff |
+| 20 to 23 | lift sinks resized and given source resistors for the untrimmed sigma; attempt 22 is kept | 53.3 / 124.4 / 135.1 ppm/C at tt / ss / ff on attempt 22 (drift at the three corners in one run) |
 
 The merged circuit's figures are from the drift bench at each locked corner,
 one corner at a time, schematic. Its core terms at code 16 were these

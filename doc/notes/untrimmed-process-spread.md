@@ -7,7 +7,10 @@ at tt_27c_1v20, 645.06 mV at ss_m40c_1v08 and 569.09 mV at ff_85c_1v32
 (`signoff sim --samples 0 --corner C signoff/semper_bias.toml trim`,
 attempt 19). The project row trim_centre (575 to 635 mV) is missed at ss and
 ff. The first-cut core with the same OTA and mirror gave 624.67 mV at ss and
-593.02 mV at ff.
+593.02 mV at ff. With source resistors under the lift sinks (attempt 22 of
+the note on lift sinks and the pair's offset gain) the same bench gives
+602.68, 644.94 and 569.04 mV at tt, ss and ff, so the row is still missed at
+ss and ff.
 
 ## Cause
 
