@@ -161,7 +161,11 @@ pair's offset gain of about 15, which every core term passes through: M2
 alone contributes 9.4 mV for a 1.1 mV threshold sigma. More sink area would
 help (twice the area gave about 2 mV less in the screening decks), but it
 slows the sink master's node, and the slow-corner wake after the supply ramp
-has only 0.4 us left. A larger pair unit at the same W/L lowered M1's
+has only 0.4 us left. Sinks of sg13_lv (3.9 mV um of threshold mismatch
+against 7.0 for sg13_hv) screened at about 13 mV over the leading devices
+against 16.5 for the present sinks, but their current follows the drain
+voltage more, and the box drift at ff_85c_1v32 came out above 180 ppm/C for
+every size from 2u/16u to 8u/16u in the same screening decks. A larger pair unit at the same W/L lowered M1's
 gate-source voltage at ff and 85 C and turned the drift up there. The gain
 itself falls only if R2 I_PTAT rises well above n VT, which needs a lift whose
 current does not return through R1 and does not follow I_PTAT into V(b).
