@@ -76,7 +76,8 @@ Rs, R1 to R5, the lifts and R6 are unchanged.
 ## 4 Attempts
 
 The attempts are numbered on from the drift note. Every figure is on the
-schematic, and each row of the table names its runs by these commands:
+schematic and comes from one of these commands (C is the corner, B the
+bench):
 
 - drift: `signoff sim -j 3 --samples 0 --corner tt_27c_1v20,ss_m40c_1v08,ff_85c_1v32 signoff/semper_bias.toml drift`
 - trim: `signoff sim -j 3 --samples 30 --corner C signoff/semper_bias.toml trim`
@@ -151,13 +152,14 @@ ss_m40c_1v08 and ff_85c_1v32, attempt 22) misses accuracy_mismatch_corners.
 | ss_m40c_1v08 | 644.9 | 17.0 | 610.0 to 684.7 | 598.37 to 624.66 | 4 |
 | ff_85c_1v32 | 569.0 | 17.5 | 531.3 to 608.8 | 573.97 to 601.31 | 8 |
 
-The trim reaches 558 to 652 mV at code 16. The centres already sit 7 mV (ss) and 11 mV (ff)
-from those ends, and trim_centre (575 to 635 mV) stays missed at ss and ff, as the
-note on untrimmed VREF leaving the trim window at ss and ff explains. The
+The trim reaches 558 to 652 mV at code 16. The centres already sit 7 mV (ss)
+and 11 mV (ff) from those ends, and trim_centre (575 to 635 mV) stays missed
+at ss and ff, as the note on untrimmed VREF leaving the trim window at ss and
+ff explains. The
 corner rows need both that process spread and a sigma near 6 mV.
 
 The sigma at typical is still three times its goal. What limits it is the
-pair's offset gain of about 15, which every core term passes through: M2
+pair's offset gain of about 15, which every core term passes through. M2
 alone contributes 9.4 mV for a 1.1 mV threshold sigma. More sink area would
 help (twice the area gave about 2 mV less in the screening decks), but it
 slows the sink master's node, and the slow-corner wake after the supply ramp
@@ -165,7 +167,8 @@ has only 0.4 us left. Sinks of sg13_lv (3.9 mV um of threshold mismatch
 against 7.0 for sg13_hv) screened at about 13 mV over the leading devices
 against 16.5 for the present sinks, but their current follows the drain
 voltage more, and the box drift at ff_85c_1v32 came out above 180 ppm/C for
-every size from 2u/16u to 8u/16u in the same screening decks. A larger pair unit at the same W/L lowered M1's
-gate-source voltage at ff and 85 C and turned the drift up there. The gain
+every size from 2u/16u to 8u/16u in the same screening decks. A larger pair
+unit at the same W/L lowered M1's gate-source voltage at ff and 85 C and
+turned the drift up there. The gain
 itself falls only if R2 I_PTAT rises well above n VT, which needs a lift whose
 current does not return through R1 and does not follow I_PTAT into V(b).
