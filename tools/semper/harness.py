@@ -34,7 +34,7 @@ WINDOW_S      = 2e-6
 SETTLE_S      = 35e-6
 STEP_S        = 20e-9
 MAX_STEP_S    = 100e-9
-PIN_LOAD_F    = 50e-15
+EDGE_POINTS   = 20
 
 TIMEOUT_S     = 900
 
@@ -120,8 +120,7 @@ def driver_cells(setup):
 def circuit(setup, title, supply, pd_input, trim_inputs):
     # PD and TRIM reach the macro through kit inverters, so each source carries
     # the complement of its pin. The inverters sit on their own rail, as in the
-    # wake deck, and each pin net carries 50 fF of wire: unloaded, the PD
-    # driver's output edge stopped some drift runs with 'Timestep too small'.
+    # wake deck.
     lines = [f"* {title}",
              f'.include "{setup.header}"',
              f'.include "{setup.netlist}"',
@@ -134,22 +133,30 @@ def circuit(setup, title, supply, pd_input, trim_inputs):
              "rsup     vsrc      vdd   10",
              "vdrv     vdrv      0     dc {supply}",
              f"vpd      pd_in     0     {pd_input}",
-             "xpd      pd        pd_in     vdrv 0  sg13g2_inv_1",
-             f"cpd      pd        0     {PIN_LOAD_F:g}"]
+             "xpd      pd        pd_in     vdrv 0  sg13g2_inv_1"]
     for bit in reversed(range(TRIM_BITS)):
         lines += [f"vtrim{bit}   trim{bit}_in  0     {trim_inputs[bit]}",
-                  f"xtrim{bit}   trim{bit}     trim{bit}_in  vdrv 0  sg13g2_inv_1",
-                  f"ctrim{bit}   trim{bit}     0     {PIN_LOAD_F:g}"]
+                  f"xtrim{bit}   trim{bit}     trim{bit}_in  vdrv 0  sg13g2_inv_1"]
     lines += ["xdut     vdd  0  pd  trim4  trim3  trim2  trim1  trim0  vref  semper_bias",
               "cload    vref      0     5p",
               ""]
     return lines
 
 
-def pd_release(supply):
+def pd_points(supply):
     # PD is held high for the first microsecond, so every run starts from the
-    # power-down state and wakes as the macro does.
-    return f"pwl(0 0 {PD_RELEASE_S:g} 0 {PD_RELEASE_S + EDGE_S:g} {supply:.6g})"
+    # power-down state and wakes as the macro does. The edge is one straight
+    # ramp given in EDGE_POINTS pieces: with its two ends alone, ngspice took
+    # steps of 2 ns across it and some drift runs stopped with 'Timestep too
+    # small' where the driver began to switch.
+    points = ["0 0", f"{PD_RELEASE_S:g} 0"]
+    for step in range(1, EDGE_POINTS + 1):
+        points.append(f"{PD_RELEASE_S + EDGE_S * step / EDGE_POINTS:.6g} {supply * step / EDGE_POINTS:.6g}")
+    return " ".join(points)
+
+
+def pd_release(supply):
+    return f"pwl({pd_points(supply)})"
 
 
 def code_levels(code, supply):
@@ -227,7 +234,7 @@ def settled_vref(temp, supply, code, name):
     levels = code_levels(code, supply)
     return [f"alter vsup dc = {supply:.6g}",
             f"alter vdrv dc = {supply:.6g}",
-            f"alter vpd pwl = [ 0 0 {PD_RELEASE_S:g} 0 {PD_RELEASE_S + EDGE_S:g} {supply:.6g} ]",
+            f"alter vpd pwl = [ {pd_points(supply)} ]",
             *[f"alter vtrim{bit} dc = {level:.6g}" for bit, level in levels.items()],
             f"option temp = {temp:g}",
             f"tran {STEP_S:g} {SETTLE_S:g} 0 {MAX_STEP_S:g}",
