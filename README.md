@@ -19,33 +19,45 @@ Semper-bias is a curvature-compensated, all-CMOS, current-mode 600 mV voltage re
 
 ## 1 Results
 
-The table below holds every figure of the specification that is measured so far. All come from one full run of `signoff run signoff/semper_bias.toml` (signoff 1.6c) on the schematic, with junction areas and estimated wire loads, since no layout exists yet. Accuracy and drift figures are after trim, untrimmed figures are at code 16. Open rows are listed in signoff/pending with their reasons.
+The table below holds every figure of the specification that is measured so far. All come from one full run of `make signoff` (signoff 1.6c, `signoff run` of signoff/semper_bias.toml and signoff/sb_core.toml) on the schematic of the commit that carries this table, with junction areas and estimated wire loads, since no layout exists yet. Accuracy and drift figures are after trim, untrimmed figures are at code 16, and mismatch runs use 30 fixed seeds. Open rows are listed in signoff/pending with their reasons.
 
 | row | limit | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 | state |
 |---|---|---|---|---|---|
-| wake from PD, after trim (us) | at most 25 | 15.4 | 19.3 | 14.6 | met |
-| wake from supply ramp, after trim (us) | at most 25 | 17.1 | 21.1 | 16.0 | met |
-| injector current once running (nA) | at most 1 | 3.8e-5 | 2.2e-8 | 6.2e-3 | met |
-| enabled supply current (uA) | at most 12, typical | 7.4 | | | met |
-| power-down current (nA) | at most 200 | 6.6 | 0.7 | 129 | met |
-| final VREF of both wakes against the DC value (%) | at most 0.5 | 1.8e-6 | 4.1e-5 | 2.4e-5 | met |
-| VREF after trim (mV) | 598 to 602 | 600.0 | 599.0 | 599.3 | met |
-| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | 598.6 to 601.4 | | | met |
-| VREF before trim, mismatch sigma (mV) | reported | 19.1 | | | reported |
-| VREF before trim, no mismatch (mV) | 594 to 606, typical | 600.0 | | | met |
-| VREF before trim, no mismatch, trim room (mV) | 575 to 635 | 600.0 | 626.8 | 590.5 | met |
-| drift after trim (ppm/C) | at most 150 | 517 | 237 | 994 | open |
-| drift after trim (ppm/C) | stretch, at most 40, typical | 517 | | | missed |
-| drift spread, mismatch sigma (ppm/C) | reported | not measured | | | open |
-| largest VREF error over temperature, after trim (mV) | at most 18 | 29.6 | 15.7 | 47.0 | open |
-| phase margin (deg) | at least 50 | 70.1 | 73.9 | 67.3 | met |
-| VREF at the loop and PSRR operating point, code 16 (mV) | 558 to 652 | 600.0 | 628.7 | 637.4 | met |
-| PSRR at 10 kHz (dB) | at least 30 | 43.5 | 45.2 | 44.8 | met |
-| PSRR at 1 MHz (dB) | stretch, at least 20 | 28.5 | 27.8 | 29.1 | met |
-| start-up yield over 30 mismatch samples | 1 | 1.0 | | | met |
+| wake from PD, after trim (us) | at most 25 | 13.6 | 15.7 | 14.1 | met |
+| wake from supply ramp, after trim (us) | at most 25 | 16.2 | 19.6 | 13.3 | met |
+| injector current once running (nA) | at most 1 | 2.2e-5 | 1.2e-8 | 5.7e-3 | met |
+| enabled supply current (uA) | at most 12, typical | 9.86 | | | met |
+| power-down current (nA) | at most 200 | 3.7 | 0.27 | 79.1 | met |
+| VREF after trim (mV) | 598 to 602 | 599.5 | 599.9 | 599.5 | met |
+| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | 598.53 to 601.53 | | | met |
+| VREF before trim, mismatch sigma (mV) | reported | 17.2 | | | reported, over the plan's 5.5 |
+| VREF before trim, no mismatch (mV) | 594 to 606, typical | 602.7 | | | met |
+| drift after trim (ppm/C) | at most 150 | 53.3 | 124.4 | 135.1 | met |
+| drift after trim (ppm/C) | stretch, at most 40, typical | 53.3 | | | missed |
+| drift spread, mismatch sigma (ppm/C) | reported | 37.6 | | | reported |
+| largest VREF error over temperature, after trim (mV) | at most 18 | 2.2 | 5.6 | 8.3 | met |
+| phase margin (deg) | at least 50 | 74.1 | 72.4 | 70.0 | met |
+| PSRR at 10 kHz (dB) | at least 30 | 39.0 | 34.0 | 41.4 | met |
+| PSRR at 1 MHz (dB) | stretch, at least 20 | 32.6 | 31.8 | 32.9 | met |
 | model agreement, logic bench, reset test, flow | | not built | | | open |
 
-The drift spread was not measured because one mismatch sample of the drift bench stopped with 'Timestep too small', and 2 of the other 29 (samples 1 and 21) read 470 and 461 mV at -40 C, stalled in a false low state (see the design note "Mismatch samples stall in a false low state when cold"). One pass of .ci/run on a fresh clone took 255 s on 8 cores, of which the sign-off's spec runs took 210 s and the project's own tests 39 s.
+The project's own rows from the same run are listed next. The crossed wake rows run at ss_m40c_1v08 with 1.32 V and at ff_85c_1v32 with 1.08 V.
+
+| row | limit | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 | state |
+|---|---|---|---|---|---|
+| wake from PD and from the ramp, margin (us) | at most 20 | 13.6, 16.2 | 15.7, 19.6 | 14.1, 13.3 | met |
+| injector fires per wake, PD and ramp | at most 1 | 1, 1 | 1, 1 | 1, 1 | met |
+| crossed wake from PD and from the ramp (us) | at most 25 | | 18.3, 21.6 | 16.8, 14.5 | met |
+| final VREF of both wakes against the DC value (%) | at most 0.5 | 1.8e-5 | 1.2e-4 | 6.9e-5 | met |
+| power-down current budget (nA) | at most 100 | | | 79.1 | met |
+| leakage of the VREF, M2 and M1 gate switches (nA) | at most 1 each | | | 7.4e-8, 2.9e-5, 3.4e-4 | met |
+| VREF at the loop and PSRR operating point, code 16 (mV) | 558 to 652 | 602.7 | 649.2 | 577.6 | met |
+| VREF before trim, no mismatch, trim room (mV) | 575 to 635 | 602.7 | 644.9 | 569.0 | missed at ss and ff |
+| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | | 598.37 to 624.66, 4 out | 573.97 to 601.31, 8 out | missed |
+| start-up yield over 30 mismatch samples, 27 C and -40 C | 1 | 1.0, 1.0 | | | met |
+| planted fault d1_switch_to_vss caught | | caught | | | met |
+
+The trim rows at ss and ff are missed because the untrimmed VREF moves with the threshold of M2 (644.9 and 569.0 mV at code 16) and the untrimmed sigma of 17 mV is three times the plan's budget; both are analysed in the notes on the untrimmed process spread and on the lift sinks' mismatch. One pass of `make signoff` took 528 s on 8 cores; the whole of .ci/run is given in section 4.
 
 ## 2 Pins
 
@@ -91,7 +103,11 @@ The tests and the sign-off, as CI runs them:
 
 `make test` runs only the project's own tests (the measurement code in tools/semper and the RTL build).
 
-`make nodeset` regenerates benches/nodeset.inc, the operating-point hints of the DC and AC benches, from a settled transient at ss_m40c_1v08; run it after a change to any cell.
+`make nodeset` regenerates benches/nodeset.inc, the operating-point hints of the DC and AC benches, from a settled transient at ss_m40c_1v08 at 1.08 V and 1.32 V; run it after a change to any cell.
+
+`make crossings` runs the wake, loop, psrr, startup and trim benches outside CI at the crossings of process, temperature, supply and passives, and rewrites the figures of doc/crossings.md (about 10 minutes on 8 cores).
+
+One pass of .ci/run on a fresh clone, with an empty HOME, took @CI@ s on 8 cores.
 
 ## 5 Documents
 
