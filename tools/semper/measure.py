@@ -182,15 +182,20 @@ def largest_step(values):
 # Drift
 # ------------------------------------------------------------------------------
 
-def box_drift_ppm(temps, vref):
+def temperature_sweep(temps, values, least, what):
     temps = np.asarray(temps, dtype=float)
-    vref = np.asarray(vref, dtype=float)
-    if temps.ndim != 1 or temps.size < 3 or vref.shape != temps.shape:
-        raise MeasureError(f"a drift needs at least three temperatures, each with one VREF ({temps.size} and {vref.size} given)")
-    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(vref))):
+    values = np.asarray(values, dtype=float)
+    if temps.ndim != 1 or temps.size < least or values.shape != temps.shape:
+        raise MeasureError(f"{what} needs at least {least} temperatures, each with one value ({temps.size} and {values.size} given)")
+    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values))):
         raise MeasureError("the sweep holds NaN or infinity")
     if np.any(np.diff(temps) <= 0):
         raise MeasureError("the temperatures are unsorted or repeated")
+    return temps, values
+
+
+def box_drift_ppm(temps, vref):
+    temps, vref = temperature_sweep(temps, vref, 3, "a drift")
     if not temps[0] <= ROOM_C <= temps[-1]:
         raise MeasureError(f"the sweep {temps[0]:g} to {temps[-1]:g} C does not contain {ROOM_C:g} C")
 
@@ -229,22 +234,14 @@ def inversion_coefficient(ids, gm, gmb, temp_c):
 
 
 def chord_slope(temps, values):
-    temps = np.asarray(temps, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if temps.ndim != 1 or temps.size < 2 or values.shape != temps.shape:
-        raise MeasureError(f"a slope needs at least two temperatures, each with one value ({temps.size} and {values.size} given)")
-    if not (np.all(np.isfinite(temps)) and np.all(np.isfinite(values))):
-        raise MeasureError("the values hold NaN or infinity")
-    if np.any(np.diff(temps) <= 0):
-        raise MeasureError("the temperatures are unsorted or repeated")
+    temps, values = temperature_sweep(temps, values, 2, "a slope")
     return float((values[-1] - values[0]) / (temps[-1] - temps[0]))
 
 
 def bow(temps, values):
     # Largest distance from the chord through the end points, signed so that
     # a value above the chord is positive.
-    temps = np.asarray(temps, dtype=float)
-    values = np.asarray(values, dtype=float)
+    temps, values = temperature_sweep(temps, values, 2, "a bow")
     slope = chord_slope(temps, values)
     distance = values - (values[0] + slope * (temps - temps[0]))
     return float(distance[np.argmax(np.abs(distance))])
