@@ -72,6 +72,8 @@ The OTA and mirror devices were sized by gm/I, area and ratios, so that the size
 | xmpo1 to xmpo4 | 3.77u/10u | 8.7 | 0.48 each | smaller unit, 1.2 pF on vg (output-leg-channel-length note) |
 | xmt | 2u/10u | | 0.01 | I_leg / 2, with 0.13 V of drain-source margin at ss, -40 C, 1.08 V |
 
+The pair was later shortened to 16u/8u, because at 16u/16u its gate capacitance to the well cost supply rejection at ss (pair-well supply rejection note); mismatch_terms then gave 4.72 mV for the OTA pair at tt_27c_1v20 on the core of attempt 22 (lift sink mismatch note).
+
 Scale the OTA's load resistors with the inverse of the tail current if the branch current moves, so that their drop stays near 0.2 V. The tail is a ratio of the mirror legs and moves with them.
 
 ## 5 Status
