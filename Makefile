@@ -18,7 +18,7 @@ CORNER   ?= tt_27c_1v20
 CONFIGS  := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 CORES    := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: check test rtl signoff wake nodeset crossings clean
+.PHONY: check test rtl layout plots signoff wake nodeset crossings clean
 
 # ------------------------------------------------------------------------------
 # Full check
@@ -52,11 +52,22 @@ rtl:
 	    -p "read_slang rtl/sb_ctrl.sv; synth -top sb_ctrl; check -assert"
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# The GDS is built from the script on every call; it takes a second. The
+# picture in doc/ is committed, and made again by hand after a change.
+layout: $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
+	$(PYTHON) layout/sb_core.py $(BUILD)/layout/sb_core.gds
+
+plots: layout
+	$(PYTHON) layout/plot_core.py $(BUILD)/layout/sb_core.gds doc/sb_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 # Every configuration is run even after a failure. A run counts only when the
 # last line of its output is a PASS or OPEN verdict.
-signoff:
+signoff: layout
 	@mkdir -p $(BUILD)/logs
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/" >&2; exit 1; }
 	@failed=""; \
@@ -76,7 +87,7 @@ signoff:
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no open rows)"; fi; \
 	if [ -n "$$failed" ]; then echo "not signed off:$$failed" >&2; exit 1; fi
 
-wake:
+wake: layout
 	signoff sim $(CORES) signoff/semper_bias.toml wake --corner $(CORNER)
 
 # The operating-point hints come from the slow corner, where Newton is hardest
@@ -85,7 +96,7 @@ wake:
 NODESET_CORNER := ss_m40c_1v08
 # Only the deck that signoff writes is used: the rows it prints are not judged
 # here, so its exit code is not either.
-nodeset:
+nodeset: layout
 	mkdir -p $(BUILD)/logs
 	signoff sim signoff/semper_bias.toml wake --corner $(NODESET_CORNER) > $(BUILD)/logs/nodeset_wake.log 2>&1 || true
 	python3 tools/semper/nodeset.py \
@@ -109,7 +120,7 @@ comma              := ,
 empty              :=
 space              := $(empty) $(empty)
 
-crossings:
+crossings: layout
 	mkdir -p $(BUILD)/logs
 	for bench in $(CROSSING_BENCHES); do \
 	    signoff sim -j 2 --samples 0 crossings/crossings.toml $$bench \

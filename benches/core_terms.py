@@ -2,6 +2,8 @@
 # ==============================================================================
 # core_terms.py  Temperature terms of the core, -40, 27 and 85 C
 # ==============================================================================
+# It reads devices inside the core by name, which only the schematic keeps:
+#     signoff sim --schematic signoff/semper_bias.toml core_terms --corner C
 
 import sys
 from pathlib import Path

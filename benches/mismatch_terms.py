@@ -2,6 +2,8 @@
 # ==============================================================================
 # mismatch_terms.py  Mismatch terms of untrimmed VREF at code 16
 # ==============================================================================
+# It reads devices inside the core by name, which only the schematic keeps:
+#     signoff sim --schematic signoff/semper_bias.toml mismatch_terms --corner C
 
 import os
 import sys

@@ -23,38 +23,46 @@ xt1    t1    t1_in vdrv 0 sg13g2_inv_1
 xt0    t0    t0_in vdrv 0 sg13g2_inv_1
 
 xdut   vdd 0 pd t4 t3 t2 t1 t0 vref semper_bias
+
+* thermal voltage at the run's temperature, for the pair's gate ratio
+bvt    vt    0  v=8.617333e-5*(temper+273.15)
 cload  vref  0  5p
 .include ../cells/semper_bias.sp
 
 .control
 option method=gear reltol=1e-4
 
-save v(vref) @n.xdut.xopen.xcore.xm2.nsg13_lv_nmos[ids] @n.xdut.xopen.xcore.xm1a.nsg13_lv_nmos[ids]
+save v(vref) v(vt) v(xdut.xopen.xcore.g1) v(xdut.xopen.xcore.g2) @n.xdut.xopen.xmir.xmpb.nsg13_lv_pmos[ids]
 tran 20n 45u 0 50n
 
 * started: the pair conducts as at its operating point
-* M2 (on b) and one of the eight M1 units (on d1) carry equal currents at the
-* operating point, so a unit of M1 carries an eighth of M2's current there.
-* With the pair off (the zero state, or the flat state with a and b near
-* 0.15 V) the unit carries about as much as M2. The run counts as started
-* when M2 carries more than four units' worth and it and VREF are flat to
-* 0.5 % over the last 3 us. The DC value of a mismatch sample is not used,
-* because Newton fails to solve the operating point of some samples that start
-* and settle in transient.
-let m2 = @n.xdut.xopen.xcore.xm2.nsg13_lv_nmos[ids]
-let m1_unit = @n.xdut.xopen.xcore.xm1a.nsg13_lv_nmos[ids]
-meas tran m2_end avg m2 from=42u to=45u
-meas tran m2_low min m2 from=42u to=45u
-meas tran m2_high max m2 from=42u to=45u
-meas tran m1_unit_end avg m1_unit from=42u to=45u
+* The extracted core keeps the names of its nets but not of its devices, so the
+* pair is judged by its gates. M2 and a unit of M1 share their source s, and in
+* weak inversion their currents stand in the ratio exp((V(g2) - V(g1)) / (n VT)).
+* At the operating point M2 carries eight units' worth, so the gates stand
+* n VT ln 8 apart. With the pair off (the zero state, or the flat state with a
+* and b near 0.15 V) the unit carries about as much as M2 and the gates sit
+* together. gate_ratio is exp((V(g2) - V(g1)) / VT), the ratio with n taken as
+* 1: it reads 8^n, 8 to 20, at the operating point and about 1 with the pair
+* off. The run counts as started when gate_ratio exceeds 4 and the mirror's
+* leg into b and VREF are flat to 0.5 % over the last 3 us. The DC value of a
+* mismatch sample is not used, because Newton fails to solve the operating
+* point of some samples that start and settle in transient.
+let gate_dv = v(xdut.xopen.xcore.g2) - v(xdut.xopen.xcore.g1)
+let leg_b = @n.xdut.xopen.xmir.xmpb.nsg13_lv_pmos[ids]
+meas tran gate_dv_end avg gate_dv from=42u to=45u
+meas tran vt_end avg v(vt) from=42u to=45u
+meas tran leg_b_end avg leg_b from=42u to=45u
+meas tran leg_b_low min leg_b from=42u to=45u
+meas tran leg_b_high max leg_b from=42u to=45u
 meas tran vref_end avg v(vref) from=42u to=45u
 meas tran vref_low min v(vref) from=42u to=45u
 meas tran vref_high max v(vref) from=42u to=45u
-let pair_ratio = m2_end / (abs(m1_unit_end) + 1e-15)
-let m2_flat = (m2_low gt 0.995 * m2_end) * (m2_high lt 1.005 * m2_end)
+let gate_ratio = exp(gate_dv_end / vt_end)
+let leg_flat = (leg_b_low gt 0.995 * leg_b_end) * (leg_b_high lt 1.005 * leg_b_end)
 let vref_flat = (vref_low gt 0.995 * vref_end) * (vref_high lt 1.005 * vref_end)
-let started = m2_flat * vref_flat * (pair_ratio gt 4)
-print pair_ratio started
+let started = leg_flat * vref_flat * (gate_ratio gt 4)
+print gate_ratio started
 
 * start time to 0.5 % of the end value, from the PD edge
 * A band edge never crossed keeps its zero and bounds nothing.

@@ -46,7 +46,7 @@ op
 let vref_dc = v(vref)
 print vref_dc > wake_dc.txt
 
-save v(vref) i(vsup) @n.xdut.xopen.xstart.xmit.nsg13_lv_pmos[ids] @n.xdut.xopen.xstart.xmib.nsg13_lv_pmos[ids] @n.xdut.xopen.xstart.xmik.nsg13_lv_pmos[ids] @n.xdut.xopen.xcore.xm2.nsg13_lv_nmos[ids]
+save v(vref) i(vsup) @n.xdut.xopen.xstart.xmit.nsg13_lv_pmos[ids] @n.xdut.xopen.xstart.xmib.nsg13_lv_pmos[ids] @n.xdut.xopen.xstart.xmik.nsg13_lv_pmos[ids] @n.xdut.xopen.xmir.xmpb.nsg13_lv_pmos[ids]
 save @n.xdut.xopen.xstart.xsref.nsg13_lv_nmos[ids] @n.xdut.xopen.xstart.xsb.nsg13_lv_nmos[ids] @n.xdut.xopen.xstart.xsd1.nsg13_lv_nmos[ids]
 tran 20n 130u 0 50n
 
@@ -61,7 +61,9 @@ print leak_ref_na leak_b_na leak_d1_na
 
 let idd = -i(vsup)
 let inject = (@n.xdut.xopen.xstart.xmit.nsg13_lv_pmos[ids] + @n.xdut.xopen.xstart.xmib.nsg13_lv_pmos[ids] + @n.xdut.xopen.xstart.xmik.nsg13_lv_pmos[ids])
-let branch = @n.xdut.xopen.xcore.xm2.nsg13_lv_nmos[ids]
+* The branch current is the mirror's leg into b, which keeps its schematic
+* name when the core is extracted; it is positive into the core.
+let branch = @n.xdut.xopen.xmir.xmpb.nsg13_lv_pmos[ids]
 wrdata wake.txt v(vref) idd inject branch
 .endc
 .end

@@ -26,7 +26,8 @@ FIRE_SHARE    = 0.5
 REARM_SHARE   = 0.1
 
 # Currents are in A. idd is positive into the macro's VDD pin (the deck writes
-# -i(vsup)), inject positive into the core, branch positive down its branch.
+# -i(vsup)), inject positive into the core, branch the mirror's leg into b,
+# positive into the core.
 RECORD        = "wake.txt"
 COLUMNS       = ("time", "v(vref)", "idd", "inject", "branch")
 DC_RECORD     = "wake_dc.txt"

@@ -22,30 +22,43 @@ xm1g   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
 xm1h   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
 
 * dummy ring
-xmd1   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u      $ sixteen around the 3 x 3 array
-xmd2   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd3   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd4   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd5   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd6   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd7   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd8   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd9   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd10  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd11  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd12  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd13  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd14  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd15  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd16  VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+* The 3 x 3 of the pair, the replicas M6 and M7 in M2's row and the PTAT copy
+* MNP sit in a 5 x 7 array whose outer ring and spare places are dummies.
+xmd1    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd2    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd3    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd4    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd5    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd6    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd7    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd8    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd9    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd10   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd11   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd12   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd13   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd14   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd15   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd16   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd17   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd18   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd19   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd20   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd21   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd22   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd23   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
 
 * drain lifts
+* Every rhigh here is drawn bent, as n segments of l with b = n - 1 bends. The
+* kit's model takes leff = (b + 1) l + b (2 weff / 1.85 + 0.18u), and each l
+* keeps leff at the length given in the comment (688 um is 16 x 41.86u plus
+* 15 bends of 1.218 um).
 * Rl times I_L lifts each drain about 85 mV above its gate at 27 C, rising in
 * proportion to T. The lift current leaves the core through the sinks, so M1
 * and M2 still carry equal currents.
-xrl1   d1  g1  VSS rhigh w=1u l=688u              $ about 0.8 MOhm
-xrl2   b   g2  VSS rhigh w=1u l=688u
-xrs    s   VSS VSS rhigh w=2u l=115u              $ Rs, about 70 kOhm
+xrl1   d1  g1  VSS rhigh w=1u l=41.86u b=15        $ about 0.8 MOhm, 688 um long
+xrl2   b   g2  VSS rhigh w=1u l=41.86u b=15
+xrs    s   VSS VSS rhigh w=2u l=27.025u b=3        $ Rs, about 70 kOhm, 115 um
 
 * ------------------------------------------------------------------------------
 * Replicas into R4 and R5
@@ -53,8 +66,8 @@ xrs    s   VSS VSS rhigh w=2u l=115u              $ Rs, about 70 kOhm
 * Same unit and lift as M2, so V(r4) equals V(b) when they carry one I_PTAT.
 xm6    r4  g6  s   VSS sg13_lv_nmos w=4.2u l=3u      $ replica of M2, feeds b
 xm7    r5  g7  s   VSS sg13_lv_nmos w=4.2u l=3u      $ replica of M2, feeds a
-xrl6   r4  g6  VSS rhigh w=1u l=688u
-xrl7   r5  g7  VSS rhigh w=1u l=688u
+xrl6   r4  g6  VSS rhigh w=1u l=41.86u b=15
+xrl7   r5  g7  VSS rhigh w=1u l=41.86u b=15
 xmp6   r4  p4  VDD VDD sg13_lv_pmos w=2u l=8u     $ 1:1 copy of the squarer output
 xmp7   r5  p4  VDD VDD sg13_lv_pmos w=2u l=8u
 
@@ -79,11 +92,11 @@ xml7   g7  nl  sn7 VSS sg13_hv_nmos w=8u l=4u
 * 12 /V. More drop, or sinks in moderate inversion, left too little
 * drain-source at g1 at ff and 85 C (0.13 V here) and the drift turned up
 * there. Raising s instead cost supply rejection at ss and -40 C.
-xrdl   snl VSS VSS rhigh w=1u l=260u              $ about 0.36 MOhm
-xrd1   sn1 VSS VSS rhigh w=1u l=260u
-xrd2   sn2 VSS VSS rhigh w=1u l=260u
-xrd6   sn6 VSS VSS rhigh w=1u l=260u
-xrd7   sn7 VSS VSS rhigh w=1u l=260u
+xrdl   snl VSS VSS rhigh w=1u l=42.32u b=5         $ about 0.36 MOhm, 260 um
+xrd1   sn1 VSS VSS rhigh w=1u l=42.32u b=5
+xrd2   sn2 VSS VSS rhigh w=1u l=42.32u b=5
+xrd6   sn6 VSS VSS rhigh w=1u l=42.32u b=5
+xrd7   sn7 VSS VSS rhigh w=1u l=42.32u b=5
 
 * ------------------------------------------------------------------------------
 * PTAT and reference copies
@@ -129,7 +142,7 @@ xmin   gin gin y   VSS sg13_hv_nmos w=20u l=2u    $ input diode, I_PTAT
 xmf    cf  gin x   VSS sg13_hv_nmos w=44u l=2u     $ follower, I_REF / 8
 xm3    g3  g3  x   VSS sg13_hv_nmos w=24u l=2u    $ floating diode, I_PTAT
 xm4    c4  g3  y   VSS sg13_hv_nmos w=24u l=2u    $ output, I_PTAT^2 / I_REF
-xry    y   VSS VSS rhigh w=1u l=250u                $ lifts x above the sinks
+xry    y   VSS VSS rhigh w=1u l=40.65u b=5         $ lifts x above the sinks, 250 um
 xmp4   p4  p4  VDD VDD sg13_lv_pmos w=2u l=8u     $ output master
 
 * drain cascodes on ref

@@ -89,8 +89,12 @@ xmnb   nb   nb   pd   VSS sg13_lv_nmos w=1u l=10u   $ bias master
 * Compensation
 * ------------------------------------------------------------------------------
 * The pair and mirror legs put 1.3 pF more on each of a and b and 3.3 pF more
-* on vg than the first cut, so f_u is held at 50 to 90 kHz and the zero raised with Rz.
-xcc    o1   cz   cap_cmim w=61u l=61u               $ about 5.6 pF
+* on vg than the first cut, so f_u is held at 40 to 65 kHz and the zero raised
+* with Rz. VREF settles at the loop's time constant after the injector
+* releases; 61 um left the ramp wake at ss 0.05 us over its 20 us margin once
+* the core's wiring was extracted, and 54 um rang (extracted wiring and wake
+* note).
+xcc    o1   cz   cap_cmim w=58u l=58u               $ about 5.1 pF
 xrz    cz   out  VSS rhigh w=1u l=175u              $ nulling, about 235 kOhm
 
 .ends sb_ota

@@ -20,14 +20,11 @@ xtrim  VREF VSS pdb sh4 sh3 sh2 sh1 sh0 sb_trim
 
 * estimated wire loads
 * Routing between blocks is estimated at 0.1 fF/um. Long nets are the mirror
-* gate, the core nodes and the power-down lines that reach every block.
+* gate and the power-down lines that reach every block. The core's nodes (b,
+* d1, r4, r5, s) carry the drawn core's extracted wiring instead, whose tracks
+* run to the core's edge where the other blocks join them.
 cw_vg   vg     VSS 40f
 cw_a    a      VSS 20f
-cw_b    b      VSS 25f
-cw_d1   d1     VSS 15f
-cw_r4   r4     VSS 15f
-cw_r5   r5     VSS 15f
-cw_s    s      VSS 15f
 cw_out  VREF   VSS 30f
 cw_tail tail   VSS 10f
 cw_o1   o1     VSS 10f

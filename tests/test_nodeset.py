@@ -25,6 +25,13 @@ def test_final_nodes_takes_the_last_row_of_macro_nodes_only():
                      "xdut.xopen.xstart.inj": 1.0799, "xdut.xopen.xtrim.xrb.dt": 0.0}
 
 
+def test_final_nodes_leaves_out_the_extractors_numbered_names():
+    # X31's inner node, a node named x12 and an unnamed net of an extracted
+    # core go; a named net and a node inside an instance named xnet stay.
+    nodes = nodeset.final_nodes(CASES / "nodes_extracted.txt")
+    assert nodes == {"xdut.xopen.xcore.g1": 0.3502, "xdut.xopen.xcore.xnet.a": 0.1}
+
+
 @pytest.mark.parametrize("case", ["nodes_garbled", "nodes_short_row", "nodes_header_only", "nodes_no_macro"])
 def test_final_nodes_refuses(case):
     with pytest.raises(SimulationError):

@@ -23,7 +23,7 @@ FIGURES = {
                 "release_share", "idd_pd_na", "final_error_pct"],
     "loop":    ["pm_deg", "ugf_khz", "vref_op_mv"],
     "psrr":    ["db_10k", "db_1m", "vref_op_mv"],
-    "startup": ["started", "pair_ratio", "start_us"],
+    "startup": ["started", "gate_ratio", "start_us"],
     "trim":    ["vref_untrimmed_mv", "vref_trimmed_mv", "code"],
 }
 

@@ -19,45 +19,46 @@ Semper-bias is a curvature-compensated, all-CMOS, current-mode 600 mV voltage re
 
 ## 1 Results
 
-The table below holds every figure of the specification that is measured so far. All come from one full run of `make signoff` (signoff 1.6c, `signoff run` of signoff/semper_bias.toml and signoff/sb_core.toml) on the schematic of the commit that carries this table, with junction areas and estimated wire loads, since no layout exists yet. Accuracy and drift figures are after trim, untrimmed figures are at code 16, and mismatch runs use 30 fixed seeds. Open rows are listed in signoff/pending with their reasons.
+The table below holds every figure of the specification that is measured so far. All come from one full run of `make signoff` (signoff 1.6c, `signoff run` of signoff/semper_bias.toml and signoff/sb_core.toml) on the commit that carries this table. Every row simulates the drawn core sb_core from its extracted netlist (Magic, capacitance only), with the other blocks from their schematics, junction areas and estimated wire loads between blocks; the figures marked "extracted" are those. In brackets beside the main figures stands the schematic's figure of the same circuit, from `signoff sim --schematic --samples 0` of the same commit (wake, loop, psrr, trim, drift at the three corners), where the two differ. Accuracy and drift figures are after trim, untrimmed figures are at code 16, and mismatch runs use 30 fixed seeds. Open rows are listed in signoff/pending with their reasons.
 
 | row | limit | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 | state |
 |---|---|---|---|---|---|
-| wake from PD, after trim (us) | at most 25 | 13.6 | 15.7 | 14.1 | met |
-| wake from supply ramp, after trim (us) | at most 25 | 16.2 | 19.6 | 13.3 | met |
-| injector current once running (nA) | at most 1 | 2.2e-5 | 1.2e-8 | 5.7e-3 | met |
-| enabled supply current (uA) | at most 12, typical | 9.86 | | | met |
-| power-down current (nA) | at most 200 | 3.7 | 0.27 | 79.1 | met |
-| VREF after trim (mV) | 598 to 602 | 599.5 | 599.9 | 599.5 | met |
-| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | 598.53 to 601.53 | | | met |
-| VREF before trim, mismatch sigma (mV) | reported | 17.2 | | | reported, over the plan's 5.5 |
-| VREF before trim, no mismatch (mV) | 594 to 606, typical | 602.7 | | | met |
-| drift after trim (ppm/C) | at most 150 | 53.3 | 124.4 | 135.1 | met |
-| drift after trim (ppm/C) | stretch, at most 40, typical | 53.3 | | | missed |
-| drift spread, mismatch sigma (ppm/C) | reported | 37.6 | | | reported |
-| largest VREF error over temperature, after trim (mV) | at most 18 | 2.2 | 5.6 | 8.3 | met |
-| phase margin (deg) | at least 50 | 74.1 | 72.4 | 70.0 | met |
-| PSRR at 10 kHz (dB) | at least 30 | 39.0 | 34.0 | 41.4 | met |
-| PSRR at 1 MHz (dB) | stretch, at least 20 | 32.6 | 31.8 | 32.9 | met |
+| wake from PD, after trim (us), extracted | at most 25 | 16.1 (15.7) | 14.6 (14.3) | 15.9 (15.7) | met |
+| wake from supply ramp, after trim (us), extracted | at most 25 | 12.7 (12.4) | 17.1 (16.7) | 15.2 (14.8) | met |
+| injector current once running (nA), extracted | at most 1 | 2.2e-5 | 1.2e-8 | 5.7e-3 | met |
+| enabled supply current (uA), extracted | at most 12, typical | 9.87 | | | met |
+| power-down current (nA), extracted | at most 200 | 3.7 | 0.28 | 79.0 | met |
+| VREF after trim (mV), extracted | 598 to 602 | 599.1 (599.5) | 600.1 (600.0) | 598.8 (599.6) | met |
+| VREF after trim, 30 mismatch samples (mV), extracted | 598 to 602 | 598.69 to 601.63 | | | met |
+| VREF before trim, mismatch sigma (mV), extracted | reported | 16.0 | | | reported, over the plan's 5.5 |
+| VREF before trim, no mismatch (mV), extracted | 594 to 606, typical | 599.1 (602.7) | | | met |
+| drift after trim (ppm/C), extracted | at most 150 | 57.0 (52.6) | 124.7 (118.7) | 131.2 (135.2) | met |
+| drift after trim (ppm/C), extracted | stretch, at most 40, typical | 57.0 | | | missed |
+| drift spread, mismatch sigma (ppm/C), extracted | reported | 43.1 | | | reported |
+| largest VREF error over temperature, after trim (mV), extracted | at most 18 | 2.3 (2.2) | 5.1 (5.2) | 7.3 (8.3) | met |
+| phase margin (deg), extracted | at least 50 | 71.1 (71.7) | 66.8 (67.3) | 68.0 (68.4) | met |
+| PSRR at 10 kHz (dB), extracted | at least 30 | 41.0 (40.2) | 33.2 (33.3) | 43.6 (42.8) | met |
+| PSRR at 10 kHz, drawn core alone (dB), extracted | at least 30 | 41.0 | 33.2 | 43.6 | met (signoff/sb_core.toml) |
+| PSRR at 1 MHz (dB), extracted | stretch, at least 20 | 32.7 | 31.7 | 33.1 | met |
 | model agreement, logic bench, reset test, flow | | not built | | | open |
 
-The project's own rows from the same run are listed next. The crossed wake rows run at ss_m40c_1v08 with 1.32 V and at ff_85c_1v32 with 1.08 V.
+The project's own rows from the same run are listed next, all on the extracted core. The crossed wake rows run at ss_m40c_1v08 with 1.32 V and at ff_85c_1v32 with 1.08 V.
 
 | row | limit | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 | state |
 |---|---|---|---|---|---|
-| wake from PD and from the ramp, margin (us) | at most 20 | 13.6, 16.2 | 15.7, 19.6 | 14.1, 13.3 | met |
+| wake from PD and from the ramp, margin (us) | at most 20 | 16.1, 12.7 | 14.6, 17.1 | 15.9, 15.2 | met |
 | injector fires per wake, PD and ramp | at most 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| crossed wake from PD and from the ramp (us) | at most 25 | | 18.3, 21.6 | 16.8, 14.5 | met |
-| final VREF of both wakes against the DC value (%) | at most 0.5 | 1.8e-5 | 1.2e-4 | 6.9e-5 | met |
-| power-down current budget (nA) | at most 100 | | | 79.1 | met |
-| leakage of the VREF, M2 and M1 gate switches (nA) | at most 1 each | | | 7.4e-8, 2.9e-5, 3.4e-4 | met |
-| VREF at the loop and PSRR operating point, code 16 (mV) | 558 to 652 | 602.7 | 649.2 | 577.6 | met |
-| VREF before trim, no mismatch, trim room (mV) | 575 to 635 | 602.7 | 644.9 | 569.0 | missed at ss and ff |
-| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | | 598.37 to 624.66, 4 out | 573.97 to 601.31, 8 out | missed |
+| crossed wake from PD and from the ramp (us) | at most 25 | | 16.9, 20.1 | 18.2, 17.2 | met |
+| final VREF of both wakes against the DC value (%) | at most 0.5 | 2.4e-5 | 6.7e-5 | 3.0e-5 | met |
+| power-down current budget (nA) | at most 100 | | | 79.0 | met |
+| leakage of the VREF, M2 and M1 gate switches (nA) | at most 1 each | | | 8.5e-8, 2.7e-5, 3.3e-4 | met |
+| VREF at the loop and PSRR operating point, code 16 (mV) | 558 to 652 | 599.1 | 646.0 | 573.7 | met |
+| VREF before trim, no mismatch, trim room (mV) | 575 to 635 | 599.1 | 641.4 | 565.5 | missed at ss and ff |
+| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | | 598.69 to 607.34, 1 out | 571.75 to 601.34, 12 out | missed |
 | start-up yield over 30 mismatch samples, 27 C and -40 C | 1 | 1.0, 1.0 | | | met |
-| planted fault d1_switch_to_vss caught | | caught | | | met |
+| planted faults d1_switch_to_vss and pair_drain_crossed caught | | caught | | | met |
 
-The trim rows at ss and ff are missed because the untrimmed VREF moves with the threshold of M2 (644.9 and 569.0 mV at code 16) and the untrimmed sigma of 17 mV is three times the plan's budget; both are analysed in the notes on the untrimmed process spread and on the lift sinks' mismatch. One pass of `make signoff` took 528 s on 8 cores; the whole of .ci/run is given in section 4.
+The drawn core moved the untrimmed VREF at typical by 3.6 mV (602.7 mV on the schematic), within the 6 mV of vref_typical and the trim range; the drift at typical by 4.3 ppm/C, under the limit of 150 and still missing the stretch of 40. The compensation capacitor was reduced from 61 to 58 um when the extracted wiring slowed the ramp wake at ss_m40c_1v08 past the 20 us margin (20.05 us); the note on extracted wiring and wake gives the attempts. The trim rows at ss and ff are missed because the untrimmed VREF moves with the threshold of M2 (641.4 and 565.5 mV at code 16, extracted) and the untrimmed sigma of 16 mV is three times the plan's budget; both are analysed in the notes on the untrimmed process spread and on the lift sinks' mismatch. One pass of `make signoff` took 609 s on 8 cores; the whole of .ci/run is given in section 5.
 
 ## 2 Pins
 
@@ -89,7 +90,21 @@ The translinear generator in sb_core holds no local feedback loop: its input dio
 
 sb_ctrl has synthesisable RTL in rtl/sb_ctrl.sv. Its SPICE netlist of kit standard cells is hand-written, as are all cells except the base of sb_trim, whose unit lines were typed out by a shell loop and now stand as one device.
 
-## 4 Use
+## 4 Drawn core
+
+The core sb_core is drawn by layout/sb_core.py, one klayout.db script that places IHP's PCells one at a time and writes build/layout/sb_core.gds (`make layout`, about a second; `make signoff` and so CI build it from source first, and no GDS is committed). The core is 131.1 x 246.9 um:
+
+![Drawn core](doc/sb_core_layout.png)
+
+The picture is made from the GDS by layout/plot_core.py (`make plots`). From the bottom: the four 688 um lifts and then the sink source resistors, Ry and Rs, each one rhigh PCell bent into an even number of segments; the hv lift sinks with their master in the middle; the pair's 5 x 7 array; the thin-oxide cascodes; the translinear loop with the x and reference mirrors; two rows of pMOS PTAT copies in one NWell. In the array M2 sits at the centre with the eight M1 units around it, so that both centroids coincide (the script stops if they differ by a database unit), the replicas M6 and M7 stand in M2's row with its orientation, the PTAT copy MNP beside the 3 x 3, and dummies fill the ring and the spare places. Min and M4 (sharing y) and MF and M3 (sharing x) are each four fingers interdigitated ABBA ABBA. Every gate leaves its device at the top on Metal2 and every source and drain at the bottom on Metal4, into buses of Metal3 tracks between the rows; nets in more than one bus are joined by Metal2 spines left of the rows, where the ports are labelled on Metal3 in the schematic's order.
+
+signoff/sb_core.toml (kind analog) judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match of 87 devices and 14 ports, extraction with 1285 fF of wiring, and its row core_psrr_10k met at the three corners (41.0, 33.2 and 43.6 dB, table above); its last run ended in SIGNOFF PASS. The planted fault pair_drain_crossed (tests/faults/pair_drain_crossed.patch, built with `make layout`) draws one M1 unit's drain on b, and LVS catches it.
+
+The project writes no script of its own that measures LU.b (a substrate tie within 20 um of every N+ area) or the wide-metal spacings M1.e, Mn.e and Mn.f: signoff's drc runs the kit's KLayout deck, which holds these rules, and it found no violation. The layout script draws them by construction: a tie at both ends of every MOS row and at most 36 um apart (LU_B less 2 um on each side), nSD on the well ties that LU.a counts, and the spacing of every pair of tracks taken from the rules named MN_B, MN_E and MN_F by the wider track's width. No other layout rule is skipped; antenna and density rules are not run by signoff on this block, as its report says.
+
+The extraction renames devices (X0, X1 and so on) and keeps net names, so the whole-circuit benches probe nets or schematic devices outside the core: the wake deck reads the mirror's leg into b, and the startup deck judges the pair by V(g2) - V(g1). The design benches core_terms and mismatch_terms read devices inside the core and run with `signoff sim --schematic`.
+
+## 5 Use
 
 The project needs the sign-off command `signoff`, installed on the machine, and ngspice, Icarus Verilog and Yosys with the IHP SG13G2 PDK under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
@@ -109,6 +124,6 @@ The tests and the sign-off, as CI runs them:
 
 One pass of .ci/run on a fresh clone, with an empty HOME, took 595 s on 8 cores, of which the sign-off took about 530 s and the project's own tests 57 s.
 
-## 5 Documents
+## 6 Documents
 
 doc/design_review.rst keeps the review of the plan and the cases found later, with their fixes and the runs that cover them. doc/notes/ keeps one note for every design failure met, with its cause and fix. A note's figures come from the run it names; where it names none, they come from exploration decks run on the schematic during design, which are not kept in the project, and not every such figure records its trim code.
