@@ -79,7 +79,7 @@ The plan of the macro was reviewed by reading alone, against the specification a
      - moderate
      - Project row trim_centre holds VREF at code 16 without mismatch to 575 to 635 mV at every process corner.
      - Project row trim_centre.
-     - Row added, missed at ss and ff: 599.1 mV (tt), 641.4 mV (ss) and 565.5 mV (ff) on the extracted core (``make signoff`` on the commit that carries this file; 602.7, 644.9 and 569.0 mV on the schematic). The core reworked for drift moves the untrimmed VREF with the threshold of M2 (untrimmed process spread note), and with the untrimmed sigma of R4 the samples at ss and ff that fall outside the trim range miss accuracy_mismatch_corners. Both rows stand in signoff/pending. The crossed resistor corners run outside CI (doc/crossings.md) and read 682.0 mV (ss, bcs) and 533.9 mV (ff, wcs).
+     - Row added, missed at ss and ff: 599.1 mV (tt), 641.4 mV (ss) and 565.5 mV (ff) on the extracted core (``make signoff`` on the commit that carries this file; 602.7, 644.9 and 569.0 mV on the schematic). The core reworked for drift moves the untrimmed VREF with the threshold of M2 (untrimmed process spread note), and with the untrimmed sigma of R4 the samples at ss and ff that fall outside the trim range miss accuracy_mismatch_corners. Both rows stand in signoff/pending. The crossed resistor corners run outside CI (doc/crossings.md) and read 678.6 mV (ss, bcs) and 530.2 mV (ff, wcs) on the extracted core.
    * - C4
      - The plan left the OTA output open between a pMOS common source and a stage that drives a pMOS diode mastering the mirror.
      - moderate
@@ -131,13 +131,13 @@ The first cut was simulated at its operating points (DC at -40, 27 and 85 C at e
      - serious
      - Not built as the plan sized it. A pull-down of 3 to 4 uA slewed vg past the operating point in 0.6 us and the core died after release, because the Miller capacitor loads vg only once the OTA is biased (pulldown slew note). The supply-driven leg sinks 0.2 to 0.6 uA and a second sink copies the leaker master (0.12 to 0.38 uA), which rises when hot.
      - Locked rows wake_pd and wake_ramp, project rows wake_pd_margin and wake_ramp_margin (20 us).
-     - Met by the rows. wake_pd read 16.1, 14.6 and 15.9 us and wake_ramp 12.7, 17.1 and 15.2 us at tt, ss and ff on the extracted core, under the 20 us margin (``make signoff`` on the commit that carries this file). Hot crossings with weak passives still take 26.5 to 32.2 us (doc/crossings.md, listed in signoff/pending).
+     - Met by the rows. wake_pd read 16.1, 14.6 and 15.9 us and wake_ramp 12.7, 17.1 and 15.2 us at tt, ss and ff on the extracted core, under the 20 us margin (``make signoff`` on the commit that carries this file). Two crossings still take more than 25 us: 27.9 us after PD and 27.3 us after the ramp at ss, bcs, -40 C, 1.08 V, and 26.6 us after the ramp at ff, wcs, 85 C, 1.08 V (doc/crossings.md, extracted wiring and wake note, listed in signoff/pending).
    * - D2
      - Lowering the mirror legs' gm/I for matching costs saturation voltage that the OTA tail, sharing vg, must match, and more gate area on vg slows the loop.
      - moderate
      - The a and b legs are 10u/25u, the output leg four 3.77u/10u units, and the OTA tail 2u/10u. The pair's wells stay on VDD and the pair is 16u/8u, because at 16u/16u its gate capacitance to the well coupled the supply into a and b and cost 6 dB below the specification at ss (pair-well supply rejection note).
      - mismatch_terms, untrimmed_sigma, stability, psrr_10k, the crossing at ss, -40 C, 1.08 V.
-     - psrr_10k read 41.0, 33.2 and 43.6 dB and the phase margin 71.1, 66.8 and 68.0 degrees at tt, ss and ff on the extracted core (``make signoff`` on the commit that carries this file). The a and b legs count 4.2 mV of the untrimmed sigma (mismatch_terms, lift sink mismatch note, attempt 22). At ss, 85 C and 1.08 V with typical passives the rejection reads 29.3 dB (doc/crossings.md, listed in signoff/pending).
+     - psrr_10k read 41.0, 33.2 and 43.6 dB and the phase margin 71.1, 66.8 and 68.0 degrees at tt, ss and ff on the extracted core (``make signoff`` on the commit that carries this file). The a and b legs count 4.2 mV of the untrimmed sigma (mismatch_terms, lift sink mismatch note, attempt 22). At ss, 85 C and 1.08 V with typical passives the rejection reads 28.3 dB (doc/crossings.md, listed in signoff/pending).
    * - D3
      - The rule of poles at eight times f_u cannot hold at d1 once M1 grows for matching, but d1 is a pole-zero doublet.
      - moderate

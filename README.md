@@ -106,7 +106,7 @@ The extraction renames devices (X0, X1 and so on) and keeps net names, so the wh
 
 ## 5 Use
 
-The project needs the sign-off command `signoff`, installed on the machine, and ngspice, Icarus Verilog and Yosys with the IHP SG13G2 PDK under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+The project needs the sign-off command `signoff`, installed on the machine, and ngspice, Icarus Verilog, Yosys, KLayout (its Python module klayout is pinned in requirements-test.txt, and the Makefile's venv takes it from the machine where it is installed), Magic and netgen with the IHP SG13G2 PDK under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 The main job, the whole-circuit wake bench at typical, prints the final VREF and the wake times:
 
@@ -117,6 +117,8 @@ The tests and the sign-off, as CI runs them:
     make check
 
 `make test` runs only the project's own tests (the measurement code in tools/semper and the RTL build).
+
+`make layout` writes build/layout/sb_core.gds from layout/sb_core.py, and `make plots` redraws doc/sb_core_layout.png from it.
 
 `make nodeset` regenerates benches/nodeset.inc, the operating-point hints of the DC and AC benches, from a settled transient at ss_m40c_1v08 at 1.08 V and 1.32 V; run it after a change to any cell.
 

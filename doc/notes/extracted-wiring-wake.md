@@ -21,3 +21,17 @@ After the injector releases, VREF settles at the loop's time constant, about 2.7
 ## Fix
 
 The compensation capacitor is 58 um square (about 5.1 pF) instead of 61 um, which raises f_u by about 10 %. The loop bench reads phase margins of 71.1, 66.8 and 68.0 degrees at 45, 63 and 42 kHz at tt, ss and ff; psrr_10k reads 41.0, 33.2 and 43.6 dB. At 54 um (attempt 4) the phase margin at ss fell to 60.3 degrees and VREF rang through the band after PD, which took 21.0 us. The layout of attempt 3 is kept.
+
+## Cost at the crossings
+
+The 58 um capacitor moved the crossings too (`make crossings` on commit 330caa9, and `signoff sim --samples 0 crossings/crossings.toml wake` for the other sizes, each on the extracted core unless marked):
+
+| Cc (um) | ss, bcs, -40 C, 1.08 V: PD / ramp (us) | ff, wcs, 85 C, 1.08 V: PD / ramp (us) | ss_m40c_1v08: PD / ramp (us) |
+|---|---|---|---|
+| 58 (kept) | 27.9 / 27.3 | 23.9 / 26.6 | 14.6 / 17.1 |
+| 58, schematic core | 27.1 / 27.2 | | 14.3 / 16.7 |
+| 59 | 24.6 / 24.2 | 25.9 / 28.4 | 14.3 / 18.5 |
+| 60 | 24.0 / 23.8 | 27.7 / 30.0 | 15.7 / 19.5 |
+| 61 | 23.6 / 23.2 | | 15.9 / 20.05 |
+
+The slow cold wake with strong passives comes from the smaller capacitor, not from the layout: the schematic core with 58 um gives the same figure. No size of the four holds both crossings under 25 us. 58 um keeps the most room under the 20 us margin at the locked corners (17.1 us at ss_m40c_1v08 against 18.5 us at 59 um) and the hot crossing nearest to 25 us, so it is kept, and both crossings stand in signoff/pending. The wake figures do not move monotonically with Cc, because the 0.5 % band is crossed on a ringing tail whose phase moves with the loop's speed.
