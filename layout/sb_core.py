@@ -239,6 +239,11 @@ PAIR = {"pair_%s" % c for c in "abcde"}
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
+def track_width(net):
+    """Width of a net's tracks and spine: the supplies wide, by Mn.e."""
+    return SUPPLY_W if net in SUPPLY_NETS else STUB
+
+
 class Core:
     def __init__(self):
         self.ly = db.Layout()
@@ -352,21 +357,22 @@ class Core:
                                     "b": e["n"] - 1, "ps": "%gu" % RHI_PS})
 
     def res_geometry(self, e):
-        """Body height, the two heads, and the depth of the heads below it."""
+        """The cell, its poly's box, its two heads, the top of its body and
+        the depth of its heads below the body."""
         c = self.res_cell(e)
         body = db.DBox()
         for b in self.shapes_of(c, "GatPoly"):
             body += b
         heads = sorted(self.shapes_of(c, "Metal1"), key=lambda b: b.left)
         heads = [heads[0], heads[-1]]
-        return c, body, heads
+        top = max(b.top for b in self.shapes_of(c, "PolyRes"))
+        depth = -min(h.bottom for h in heads)
+        return c, body, heads, top, depth
 
     def draw_res(self, e, x, y, pins):
         """One bent rhigh PCell; both heads on the side of the pins."""
-        c, body, heads = self.res_geometry(e)
+        c, body, heads, top, depth = self.res_geometry(e)
         up = e["pins"] == "up"
-        top = max(b.top for b in self.shapes_of(c, "PolyRes"))
-        depth = -min(h.bottom for h in heads)
         if up:
             # mirrored, so that the heads lie at the top
             self.top.insert(db.DCellInstArray(
@@ -387,20 +393,26 @@ class Core:
                 pins.append(("down", cx, py, net))
 
     # -- rows --------------------------------------------------------------------
+    def positions(self, elems):
+        """Each element of a row with its left edge, DEV_GAP apart."""
+        x = 0.0
+        for e in elems:
+            yield x, e
+            x += self.width(e) + DEV_GAP
+
     def draw_row(self, name, elems, y):
         """Draws one row with its devices' bottom edge at y; returns its pins."""
         pins = []
-        x = 0.0
         h = max((e["w"] for e in elems if e["t"] == "mos"), default=0.0)
-        for e in elems:
+        right = 0.0
+        for x, e in self.positions(elems):
             if e["t"] == "mos":
                 self.draw_mos(e, x, y, pins)
             elif e["t"] == "tie":
                 self.draw_tie(e, x, y, h, pins)
             else:
                 self.draw_res(e, x, y, pins)
-            x += self.width(e) + DEV_GAP
-        right = x - DEV_GAP
+            right = x + self.width(e)
         if any(e["t"] == "mos" and e["cell"] == "nmosHV" for e in elems):
             self.box("ThickGateOx", -TGO_E, y - SD_PIN - PAD, right + TGO_E,
                      y + h + GATE_PIN + PAD)
@@ -416,9 +428,8 @@ class Core:
             if e["t"] == "mos":
                 h = max(h, e["w"] + GATE_PIN + PAD / 2)
             elif e["t"] == "res":
-                c, body, heads = self.res_geometry(e)
-                top = max(b.top for b in self.shapes_of(c, "PolyRes"))
-                depth = -min(hd.bottom for hd in heads) + 0.6 + PAD / 2
+                c, body, heads, top, depth = self.res_geometry(e)
+                depth += 0.6 + PAD / 2
                 if e["pins"] == "up":
                     h = max(h, top + depth)
                     lo = max(lo, c.dbbox().top - top)
@@ -455,7 +466,7 @@ class Core:
             nets[k].sort(key=NET_ORDER.index)
         # the pair's inner buses get one height, so that its rows keep one
         # pitch and M1's centroid stays on M2
-        heights = [self.bus_height(nets[k]) for k in range(n + 1)]
+        heights = [self.track_stack(nets[k])[1] for k in range(n + 1)]
         pair_idx = [k for k, (name, _) in enumerate(ROWS) if name in PAIR]
         inner = list(range(pair_idx[0] + 1, pair_idx[-1] + 1))
         hmax = max(heights[k] for k in inner)
@@ -481,22 +492,15 @@ class Core:
         # tracks
         track_y = {}
         for k in range(n + 1):
-            t = bus_y[k] + BUS_MARGIN
-            prev_w = None
-            for net in nets[k]:
-                w = SUPPLY_W if net in SUPPLY_NETS else STUB
-                if prev_w is not None:
-                    t += self.space(prev_w, w)
-                track_y[(k, net)] = (t + w / 2, w)
-                t += w
-                prev_w = w
+            for net, centre, w in self.track_stack(nets[k])[0]:
+                track_y[(k, net)] = (bus_y[k] + centre, w)
         # spines for nets in more than one bus
         multi = [net for net in NET_ORDER
                  if sum(net in nets[k] for k in range(n + 1)) > 1]
         spine_x = {}
         sx = -SPINE_GAP
         for net in multi:
-            w = SUPPLY_W if net in SUPPLY_NETS else STUB
+            w = track_width(net)
             spine_x[net] = (sx - w / 2, w)
             sx -= w + SPINE_SPACE
         # stubs
@@ -572,16 +576,20 @@ class Core:
         return max(TRACK_GAP, MN_B)
 
     @staticmethod
-    def bus_height(nets):
-        if not nets:
-            return 2 * BUS_MARGIN
-        h = 2 * BUS_MARGIN
+    def track_stack(nets):
+        """The tracks of one bus, bottom to top, as (net, centre above the
+        bus's bottom edge, width), and the bus's height."""
+        tracks = []
+        t = BUS_MARGIN
         prev = None
         for net in nets:
-            w = SUPPLY_W if net in SUPPLY_NETS else STUB
-            h += w + (Core.space(prev, w) if prev is not None else 0.0)
+            w = track_width(net)
+            if prev is not None:
+                t += Core.space(prev, w)
+            tracks.append((net, t + w / 2, w))
+            t += w
             prev = w
-        return h
+        return tracks, t + BUS_MARGIN
 
     def check_ties(self):
         """Every MOS row holds its ties at most TIE_PITCH apart, which keeps
@@ -591,12 +599,8 @@ class Core:
                 continue
             kind = "n" if any(e["t"] == "mos" and e["cell"] == "pmos"
                               for e in elems) else "p"
-            xs = []
-            x = 0.0
-            for e in elems:
-                if e["t"] == "tie" and e["kind"] == kind:
-                    xs.append(x)
-                x += self.width(e) + DEV_GAP
+            xs = [x for x, e in self.positions(elems)
+                  if e["t"] == "tie" and e["kind"] == kind]
             gaps = [b - a for a, b in zip(xs, xs[1:])]
             ends = elems[0]["t"] == "tie" and elems[-1]["t"] == "tie"
             if not ends or max(gaps, default=0.0) > TIE_PITCH:
