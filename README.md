@@ -100,7 +100,7 @@ The picture is made from the GDS by layout/plot_core.py (`make plots`). From the
 
 signoff/sb_core.toml (kind analog) judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match of 87 devices and 14 ports, extraction with 1285 fF of wiring, and its row core_psrr_10k met at the three corners (41.0, 33.2 and 43.6 dB, table above); its last run ended in SIGNOFF PASS. The planted fault pair_drain_crossed (tests/faults/pair_drain_crossed.patch, built with `make layout`) draws one M1 unit's drain on b, and LVS catches it.
 
-The project writes no script of its own that measures LU.b (a substrate tie within 20 um of every N+ area) or the wide-metal spacings M1.e, Mn.e and Mn.f: signoff's drc runs the kit's KLayout deck, which holds these rules, and it found no violation. The layout script draws them by construction: a tie at both ends of every MOS row and at most 36 um apart (LU_B less 2 um on each side), nSD on the well ties that LU.a counts, and the spacing of every pair of tracks taken from the rules named MN_B, MN_E and MN_F by the wider track's width. No other layout rule is skipped; antenna and density rules are not run by signoff on this block, as its report says.
+The project writes no script of its own that measures LU.b (a substrate tie within 20 um of every N+ area) or the wide-metal spacings M1.e, Mn.e and Mn.f: signoff's drc runs the kit's KLayout deck, which holds these rules, and it found no violation. The layout script draws them by construction: a tie at both ends of every MOS row and at most 36 um apart (LU_B less 2 um on each side), nSD on the well ties that LU.a counts, and the spacing of every pair of tracks taken from the rules named MN_B, MN_E and MN_F by the wider track's width. The specification asks for such a script, so the item stays listed in signoff/pending with this reason. No other layout rule is skipped; antenna and density rules are not run by signoff on this block, as its report says.
 
 The extraction renames devices (X0, X1 and so on) and keeps net names, so the whole-circuit benches probe nets or schematic devices outside the core: the wake deck reads the mirror's leg into b, and the startup deck judges the pair by V(g2) - V(g1). The design benches core_terms and mismatch_terms read devices inside the core and run with `signoff sim --schematic`.
 

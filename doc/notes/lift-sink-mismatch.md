@@ -152,6 +152,15 @@ ss_m40c_1v08 and ff_85c_1v32, attempt 22) misses accuracy_mismatch_corners.
 | ss_m40c_1v08 | 644.9 | 17.0 | 610.0 to 684.7 | 598.37 to 624.66 | 4 |
 | ff_85c_1v32 | 569.0 | 17.5 | 531.3 to 608.8 | 573.97 to 601.31 | 8 |
 
+With the core drawn and extracted (`make signoff` on commit 330caa9 and .ci/run on ae3f093, same circuit as attempt 22 but for the Miller capacitor of 58 um, which does not move the DC figures), the same rows read:
+
+| corner | untrimmed at code 16 (mV) | untrimmed sigma (mV) | untrimmed range (mV) | trimmed range (mV) | samples out |
+|---|---|---|---|---|---|
+| ss_m40c_1v08 | 641.4 | 15.9 | 609.3 to 664.8 | 598.69 to 607.34 | 1 |
+| ff_85c_1v32 | 565.5 | 16.0 | 529.5 to 586.8 | 571.75 to 601.34 | 12 |
+
+The layout moved every centre down by about 3.5 mV, which helped ss and hurt ff; the limiting terms are the same.
+
 The trim reaches 558 to 652 mV at code 16. The centres already sit 7 mV (ss)
 and 11 mV (ff) from those ends, and trim_centre (575 to 635 mV) stays missed
 at ss and ff, as the note on untrimmed VREF leaving the trim window at ss and

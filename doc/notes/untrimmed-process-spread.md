@@ -35,3 +35,8 @@ reached on the first-cut core.
 Open. Moving R6's base moves both corners together and cannot bring both
 into 575 to 635 mV, whose ratio is 1.104. The spread needs a term in VREF
 that moves against M2's threshold, and the row stays missed until then.
+
+On the drawn and extracted core (`make signoff` on commit 330caa9) the
+untrimmed VREF at code 16 reads 599.1, 641.4 and 565.5 mV at tt, ss and ff,
+all about 3.5 mV below the schematic's; the ratio of ss to ff is 1.134, as
+before.
