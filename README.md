@@ -124,7 +124,7 @@ The tests and the sign-off, as CI runs them:
 
 `make crossings` runs the wake, loop, psrr, startup and trim benches outside CI at the crossings of process, temperature, supply and passives, and rewrites the figures of doc/crossings.md (about 10 minutes on 8 cores).
 
-One pass of .ci/run on a fresh clone of commit ae3f093, with an empty HOME, took 601 s on 8 cores, of which the sign-off of the macro took about 535 s (its spec check 525 s), that of the drawn core about 10 s, and the project's own tests 52 s.
+One pass of .ci/run on a fresh clone of commit 91c8567, with an empty HOME, took 631 s on 8 cores, of which the project's own tests took 58 s and the sign-off of the drawn core about 10 s; the rest is the sign-off of the macro. An earlier pass on ae3f093, the same circuit, took 601 s.
 
 ## 6 Documents
 
