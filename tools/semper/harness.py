@@ -117,7 +117,11 @@ def driver_cells(setup):
     return [f'.include "{copy}"']
 
 
-def circuit(setup, title, supply, pd_input, trim_inputs):
+MACRO_LINES = ["xdut     vdd  0  pd  trim4  trim3  trim2  trim1  trim0  vref  semper_bias",
+               "cload    vref      0     5p"]
+
+
+def circuit(setup, title, supply, pd_input, trim_inputs, supply_input="dc {supply}", device=MACRO_LINES):
     # PD and TRIM reach the macro through kit inverters, so each source carries
     # the complement of its pin. The inverters sit on their own rail, as in the
     # wake deck.
@@ -129,17 +133,15 @@ def circuit(setup, title, supply, pd_input, trim_inputs):
              "",
              f".param supply={supply:.6g}",
              f".temp {TRIM_TEMP_C:g}",
-             "vsup     vsrc      0     dc {supply}",
+             f"vsup     vsrc      0     {supply_input}",
              "rsup     vsrc      vdd   10",
-             "vdrv     vdrv      0     dc {supply}",
+             f"vdrv     vdrv      0     {supply_input}",
              f"vpd      pd_in     0     {pd_input}",
              "xpd      pd        pd_in     vdrv 0  sg13g2_inv_1"]
     for bit in reversed(range(TRIM_BITS)):
         lines += [f"vtrim{bit}   trim{bit}_in  0     {trim_inputs[bit]}",
                   f"xtrim{bit}   trim{bit}     trim{bit}_in  vdrv 0  sg13g2_inv_1"]
-    lines += ["xdut     vdd  0  pd  trim4  trim3  trim2  trim1  trim0  vref  semper_bias",
-              "cload    vref      0     5p",
-              ""]
+    lines += [*device, ""]
     return lines
 
 

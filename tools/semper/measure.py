@@ -288,3 +288,17 @@ def step_max_lsb(vrefs_by_code, middle_code=16):
     if lsb <= 0:
         raise MeasureError(f"VREF at code {middle_code} is {values[middle_code]:g} V, so no LSB follows from it")
     return largest_step(values) / lsb
+
+
+# ------------------------------------------------------------------------------
+# Model agreement
+# ------------------------------------------------------------------------------
+
+def largest_difference(first, second):
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.ndim != 1 or first.size == 0 or first.shape != second.shape:
+        raise MeasureError(f"two series of equal length are needed ({first.size} and {second.size} given)")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError("the series hold NaN or infinity")
+    return float(np.max(np.abs(first - second)))
