@@ -5,47 +5,50 @@
 `timescale 1ns / 1ps
 
 module sb_reference #(
-  // supply and wake
-  parameter real VDD_ON          = 0.9,        // V, below the specified 1.08 V
-  parameter real WAKE_PD_US      = 16.0,       // wake run, PD falls
-  parameter real WAKE_RAMP_US    = 12.0,       // wake run, from the power-on level
-  parameter real LOAD_F          = 5.03e-12,   // 5 pF load and VREF wiring
-  parameter real VDD_RUN         = 1.2,        // supply of the core loop runs
+  // Defaults: typical corner, from the model bench at tt_27c_1v20 with the
+  // extracted core (commit 1b0a40e).
 
-  // I_leg R2 terms, cubic in (temp - 27 C)
-  parameter real CTAT_0          = 0.170,      // core loop runs, V(a) - V(s)
-  parameter real CTAT_1          = -0.60e-3,
-  parameter real CTAT_2          = 0.0,
-  parameter real CTAT_3          = 0.0,
-  parameter real PTAT_0          = 0.145,      // core loop runs, (R2/R1) (V(a) - V(d1))
-  parameter real PTAT_1          = 0.55e-3,
-  parameter real PTAT_2          = 0.0,
-  parameter real PTAT_3          = 0.0,
-  parameter real CORR_0          = 0.007,      // core loop runs, (R2/R5) (V(a) - V(r5))
-  parameter real CORR_1          = 0.05e-3,
-  parameter real CORR_2          = 0.0,
-  parameter real CORR_3          = 0.0,
-  parameter real SUPPLY_GAIN     = 0.0,        // core loop runs at two supplies, V/V
+  // supply and wake
+  parameter real VDD_ON       = 0.9,            // V, set below the specified 1.08 V
+  parameter real WAKE_PD_US   = 15.89046,       // wake run, from PD falling
+  parameter real WAKE_RAMP_US = 11.82014,       // wake run, from the power-on level
+  parameter real LOAD_F       = 5.03e-12,       // 5 pF load and the VREF wire estimate
+  parameter real VDD_RUN      = 1.2,            // V, supply of the core loop runs
+
+  // I_leg R2 terms, cubic in (temp - 27 C), V
+  parameter real CTAT_0       = 0.2898534,      // core loop runs, V(a) - V(s)
+  parameter real CTAT_1       = -0.0002509657,
+  parameter real CTAT_2       = 2.173731e-07,
+  parameter real CTAT_3       = 1.160326e-09,
+  parameter real PTAT_0       = 0.1111546,      // core loop runs, (R2/R1) (V(a) - V(d1))
+  parameter real PTAT_1       = 0.0003785327,
+  parameter real PTAT_2       = 2.318266e-07,
+  parameter real PTAT_3       = 8.260373e-10,
+  parameter real CORR_0       = -0.0001445209,  // core loop runs, (R2/R5) (V(a) - V(r5))
+  parameter real CORR_1       = -0.0001466821,
+  parameter real CORR_2       = -3.521149e-07,
+  parameter real CORR_3       = 8.504167e-10,
+  parameter real SUPPLY_GAIN  = 0.003482677,    // core loop runs at two supplies, V/V
 
   // R2 and the output leg
-  parameter real R2_OHM          = 400.0e3,    // core loop runs, R2 at 27 C
-  parameter real R2_TC1          = -2.3e-3,    // core loop runs, 1/K
-  parameter real R2_TC2          = 0.0,        // 1/K^2
-  parameter real RATIO_0         = 4.0,        // core loop runs, output leg over the a leg
-  parameter real RATIO_1         = 0.0,
-  parameter real RATIO_2         = 0.0,
-  parameter real VREF_RUN        = 0.6,        // V, bench source on VREF in the core loop runs
-  parameter real OUT_SLOPE       = 0.0,        // 1/V, core loop runs at two VREF levels
+  parameter real R2_OHM       = 487413.8,       // core loop runs, R2 at 27 C
+  parameter real R2_TC1       = -0.0023,        // core loop runs, 1/K
+  parameter real R2_TC2       = 2.100002e-06,   // core loop runs, 1/K^2
+  parameter real RATIO_0      = 3.968718,       // core loop runs, output current over I_leg
+  parameter real RATIO_1      = -0.0001526162,
+  parameter real RATIO_2      = 4.427747e-07,
+  parameter real VREF_RUN     = 0.6,            // V, bench source on VREF in the core loop runs
+  parameter real OUT_SLOPE    = 0.02926588,     // core loop runs at two VREF levels, 1/V
 
-  // R6 from sb_trim alone
-  parameter real R6_BASE_OHM     = 170.4e3,    // trim runs, every shunt closed
-  parameter real R6_SEG0_OHM     = 1.0e3,      // trim runs, step of each bit
-  parameter real R6_SEG1_OHM     = 2.0e3,
-  parameter real R6_SEG2_OHM     = 4.0e3,
-  parameter real R6_SEG3_OHM     = 8.0e3,
-  parameter real R6_SEG4_OHM     = 16.0e3,
-  parameter real R6_TC1          = -2.3e-3,    // trim runs, 1/K
-  parameter real R6_TC2          = 0.0         // 1/K^2
+  // R6
+  parameter real R6_BASE_OHM  = 167548.8,       // sb_trim runs, every shunt closed
+  parameter real R6_SEG0_OHM  = 1003.309,       // sb_trim runs, step of each bit
+  parameter real R6_SEG1_OHM  = 2000.64,
+  parameter real R6_SEG2_OHM  = 3996.79,
+  parameter real R6_SEG3_OHM  = 7988.673,
+  parameter real R6_SEG4_OHM  = 15969.76,
+  parameter real R6_TC1       = -0.00229316,    // sb_trim runs, 1/K
+  parameter real R6_TC2       = 2.103995e-06    // sb_trim runs, 1/K^2
 ) (
   input  logic       pd,
   input  logic       pdb,
