@@ -128,10 +128,16 @@ def loop_terms(setup, supply):
     text = ngspice.run(loop_deck(setup, supply, points), setup.folder, "loop_terms", TIMEOUT_S)
     harness._temperatures(text, [temp for temp, _, _ in points])
     names = [f"{name}{index}" for index in range(len(points)) for name in [*PROBES, "moved"]]
-    values = ngspice.read_values(text, names)
+    return points, terms_from_values(ngspice.read_values(text, names), points)
 
+
+def terms_from_values(values, points):
+    # Node a obeys I_leg R2 = (V(a) - V(s)) + (R2/R1) (V(a) - V(d1)) + (R2/R5) (V(a) - V(r5)).
     found = []
     for index, (temp, volts, vref) in enumerate(points):
+        missing = [f"{name}{index}" for name in [*PROBES, "moved"] if f"{name}{index}" not in values]
+        if missing:
+            raise harness.BenchError(f"the core loop run gave no {', '.join(missing)}")
         get = {name: values[f"{name}{index}"] for name in [*PROBES, "moved"]}
         where = f"at {temp:g} C, {volts:g} V and VREF {vref:g} V"
         if get["out"] <= 0 or get["leg"] <= 0:
@@ -150,7 +156,7 @@ def loop_terms(setup, supply):
                       "leg":  get["leg"],
                       "out":  get["out"],
                       "offset": get["a"] - get["b"]})
-    return points, found
+    return found
 
 
 # ------------------------------------------------------------------------------
