@@ -6,7 +6,7 @@
 
 module sb_reference #(
   // Defaults: typical corner, from the model bench at tt_27c_1v20 with the
-  // extracted core (commit 1b0a40e).
+  // extracted core (commit 3b0f189).
 
   // supply and wake
   parameter real VDD_ON       = 0.9,            // V, set below the specified 1.08 V
@@ -17,28 +17,28 @@ module sb_reference #(
 
   // I_leg R2 terms, cubic in (temp - 27 C), V
   parameter real CTAT_0       = 0.2898534,      // core loop runs, V(a) - V(s)
-  parameter real CTAT_1       = -0.0002509657,
-  parameter real CTAT_2       = 2.173731e-07,
-  parameter real CTAT_3       = 1.160326e-09,
+  parameter real CTAT_1       = -0.0002509677,
+  parameter real CTAT_2       = 2.174149e-07,
+  parameter real CTAT_3       = 1.160767e-09,
   parameter real PTAT_0       = 0.1111546,      // core loop runs, (R2/R1) (V(a) - V(d1))
-  parameter real PTAT_1       = 0.0003785327,
-  parameter real PTAT_2       = 2.318266e-07,
-  parameter real PTAT_3       = 8.260373e-10,
-  parameter real CORR_0       = -0.0001445209,  // core loop runs, (R2/R5) (V(a) - V(r5))
-  parameter real CORR_1       = -0.0001466821,
-  parameter real CORR_2       = -3.521149e-07,
-  parameter real CORR_3       = 8.504167e-10,
-  parameter real SUPPLY_GAIN  = 0.003482677,    // core loop runs at two supplies, V/V
+  parameter real PTAT_1       = 0.0003785318,
+  parameter real PTAT_2       = 2.318458e-07,
+  parameter real PTAT_3       = 8.262308e-10,
+  parameter real CORR_0       = -0.0001445167,  // core loop runs, (R2/R5) (V(a) - V(r5))
+  parameter real CORR_1       = -0.0001466816,
+  parameter real CORR_2       = -3.521133e-07,
+  parameter real CORR_3       = 8.502757e-10,
+  parameter real SUPPLY_GAIN  = 0.003480819,    // core loop runs at two supplies, V/V
 
   // R2 and the output leg
   parameter real R2_OHM       = 487413.8,       // core loop runs, R2 at 27 C
   parameter real R2_TC1       = -0.0023,        // core loop runs, 1/K
   parameter real R2_TC2       = 2.100002e-06,   // core loop runs, 1/K^2
   parameter real RATIO_0      = 3.968718,       // core loop runs, output current over I_leg
-  parameter real RATIO_1      = -0.0001526162,
-  parameter real RATIO_2      = 4.427747e-07,
+  parameter real RATIO_1      = -0.000152617,
+  parameter real RATIO_2      = 4.4275e-07,
   parameter real VREF_RUN     = 0.6,            // V, bench source on VREF in the core loop runs
-  parameter real OUT_SLOPE    = 0.02926588,     // core loop runs at two VREF levels, 1/V
+  parameter real OUT_SLOPE    = 0.02926028,     // core loop runs at two VREF levels, 1/V
 
   // R6
   parameter real R6_BASE_OHM  = 167548.8,       // sb_trim runs, every shunt closed
@@ -72,7 +72,6 @@ module sb_reference #(
   real final_v    = 0.0;
   real pole_ns    = 1.0;
   real rise_start = 0.0;
-  real started_at = 0.0;
   bit  awake      = 1'b0;
   bit  supply_was = 1'b0;
 
@@ -143,10 +142,9 @@ module sb_reference #(
       // measured wake time at any code.
       if (!awake) begin
         awake      = 1'b1;
-        started_at = $realtime;
         wake_ns    = (supply_was ? WAKE_PD_US : WAKE_RAMP_US) * 1.0e3;
         dead_ns    = wake_ns - pole_ns * $ln(1.0 / SETTLE_BAND);
-        rise_start = started_at + (dead_ns > 0.0 ? dead_ns : 0.0);
+        rise_start = $realtime + (dead_ns > 0.0 ? dead_ns : 0.0);
       end
 
       if ($realtime >= rise_start)
