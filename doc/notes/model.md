@@ -41,7 +41,7 @@ CTAT, PTAT and CORR are cubic in T', RATIO is quadratic, and R2 is R2_OHM (1 + R
 
 ## 3 Parameters
 
-Every parameter is a real parameter of sb_reference, passed through by the top with the same name and default. The defaults are the typical corner from the model bench at tt_27c_1v20 with the extracted core (commit 1b0a40e); the bench writes the set of any corner it runs into its folder. The parameters and the block runs that give them are listed below.
+Every parameter is a real parameter of sb_reference, passed through by the top with the same name and default. The defaults are the typical corner from the model bench at tt_27c_1v20 with the extracted core (commit 3b0f189); the bench writes the set of any corner it runs into its folder. The parameters and the block runs that give them are listed below.
 
 | parameter | unit | meaning | block run |
 |---|---|---|---|
@@ -64,7 +64,7 @@ Every parameter is a real parameter of sb_reference, passed through by the top w
 
 ## 4 Model bench
 
-The command bench model (benches/model.py, tools/semper/model_fit.py) runs at one corner, one ngspice at a time, in about 2 minutes. Its block runs are the following.
+The command bench model (benches/model.py, tools/semper/model_fit.py) runs at one corner, one ngspice at a time, in about 1 minute 45 seconds. Its block runs are the following.
 
 | run | circuit | points | gives |
 |---|---|---|---|
@@ -86,7 +86,7 @@ The figures below come from the model bench on the extracted core (`signoff sim 
 
 | figure | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 |
 |---|---|---|---|
-| commit | ffd2640 | ffd2640 | 1b0a40e |
+| commit | a7414c0 | a7414c0 | a7414c0 |
 | trim code | 16 | 4 | 27 |
 | vref_error_mv, largest over -40 to 85 C (mV) | 0.083 | 0.069 | 0.248 |
 | model less transistors at 27 C (mV) | -0.057 | -0.024 | -0.169 |
@@ -95,4 +95,4 @@ The figures below come from the model bench on the extracted core (`signoff sim 
 | wake from the power-on level at code 16, transistors / model (us) | 11.82 / 11.82 | 18.06 / 18.07 | 12.94 / 12.95 |
 | worst R6 fit over the 32 codes at 27 C (Ohm) | 0.66 | 0.39 | 2.25 |
 
-The planted fault trim_shunts_crossed crosses the shunt outputs of bits 4 and 2 in the netlist of sb_ctrl. On a patched scratch copy the model bench gave 38.7 mV at tt_27c_1v20 (commit 07cc035, code 4) and 36.7 mV at ff_85c_1v32 (commit ffd2640, code 15).
+The planted fault trim_shunts_crossed crosses the shunt outputs of bits 4 and 2 in the netlist of sb_ctrl. On a patched scratch copy of commit 07cc035 the model bench gave 38.7 mV at tt_27c_1v20 (code 4), 41.4 mV at ss_m40c_1v08 (code 16) and 36.7 mV at ff_85c_1v32 (code 15), where the model at the chosen code lies 12 LSB from the transistors; the row fails at all three corners.
