@@ -249,6 +249,10 @@ def wake(setup, supply):
 # ------------------------------------------------------------------------------
 
 def parameters(supply, terms, r6_table, wake_ramp_s, wake_pd_s):
+    points = term_points(supply)
+    if len(terms) != len(points) or np.shape(r6_table) != (len(TERM_TEMPS_C), model_fit.CODES):
+        raise harness.BenchError(f"{len(terms)} core loop points and R6 at {np.shape(r6_table)} temperatures and codes "
+                                 f"were given, not {len(points)} and ({len(TERM_TEMPS_C)}, {model_fit.CODES})")
     temps = np.array(TERM_TEMPS_C)
     base = terms[:len(TERM_TEMPS_C)]
     room = TERM_TEMPS_C.index(harness.TRIM_TEMP_C)
@@ -271,7 +275,6 @@ def parameters(supply, terms, r6_table, wake_ramp_s, wake_pd_s):
         found[f"RATIO_{order}"] = value
 
     vref_step, supply_step = terms[len(TERM_TEMPS_C)], terms[len(TERM_TEMPS_C) + 1]
-    points = term_points(supply)
     found["OUT_SLOPE"] = model_fit.relative_slope(VREF_RUN_V, base[room]["out"], VREF_RUN_V + VREF_STEP_V, vref_step["out"])
     second = points[len(TERM_TEMPS_C) + 1][1]
     found["SUPPLY_GAIN"] = -model_fit.relative_slope(supply, base[room]["out"], second, supply_step["out"]) * total[room]

@@ -164,3 +164,67 @@ def test_run_tool_refuses_failure_and_warnings(tmp_path, script):
 def test_run_tool_passes_the_timescale_note(tmp_path):
     note = "echo 'rtl/sb_ctrl.sv:5: warning: timescale for sb_ctrl inherited from another file.' >&2; echo done"
     assert model.run_tool(["sh", "-c", note], tmp_path, "tool").strip() == "done"
+
+
+# ------------------------------------------------------------------------------
+# Parameters from known block runs
+# ------------------------------------------------------------------------------
+
+def known_runs(supply=1.2):
+    temps = np.array(model.TERM_TEMPS_C)
+    delta = temps - 27.0
+    r2 = 480e3 * (1 - 2.3e-3 * delta + 2e-6 * delta ** 2)
+    ctat = 0.29 - 0.25e-3 * delta + 2e-7 * delta ** 2
+    ptat = 0.111 + 0.38e-3 * delta
+    corr = -0.1e-3 - 0.15e-3 * delta
+    ratio = 3.97 - 1.5e-4 * delta
+    out = ratio * (ctat + ptat + corr) / r2
+    terms = [{"ctat": c, "ptat": p, "corr": k, "r2": r, "out": o} for c, p, k, r, o in zip(ctat, ptat, corr, r2, out)]
+    room = model.TERM_TEMPS_C.index(27.0)
+    # 1 % less current at 30 mV more VREF, 0.1 % more at 60 mV more supply
+    terms.append(dict(terms[room], out=out[room] * 0.99))
+    terms.append(dict(terms[room], out=out[room] * 1.001))
+    codes = np.arange(32)
+    network = 167.5e3 + np.array([sum(1e3 * 2 ** bit for bit in range(5) if code >> bit & 1) for code in codes])
+    table = np.outer(1 - 2.3e-3 * delta + 2.1e-6 * delta ** 2, network)
+    return terms, table, room, ctat + ptat + corr
+
+
+def test_parameters_of_known_runs():
+    terms, table, room, total = known_runs()
+    found, residual = model.parameters(1.2, terms, table, 11e-6, 16e-6)
+    assert [found[f"CTAT_{n}"] for n in range(4)] == pytest.approx([0.29, -0.25e-3, 2e-7, 0.0], abs=1e-12)
+    assert [found[f"PTAT_{n}"] for n in range(2)] == pytest.approx([0.111, 0.38e-3])
+    assert [found[f"CORR_{n}"] for n in range(2)] == pytest.approx([-0.1e-3, -0.15e-3])
+    assert (found["R2_OHM"], found["R2_TC1"], found["R2_TC2"]) == pytest.approx((480e3, -2.3e-3, 2e-6))
+    assert [found[f"RATIO_{n}"] for n in range(3)] == pytest.approx([3.97, -1.5e-4, 0.0], abs=1e-9)
+    assert found["OUT_SLOPE"] == pytest.approx(0.01 / 0.03)
+    assert found["SUPPLY_GAIN"] == pytest.approx(0.001 / 0.06 * total[room])
+    assert found["R6_BASE_OHM"] == pytest.approx(167.5e3)
+    assert [found[f"R6_SEG{bit}_OHM"] for bit in range(5)] == pytest.approx([1e3, 2e3, 4e3, 8e3, 16e3])
+    assert (found["R6_TC1"], found["R6_TC2"]) == pytest.approx((-2.3e-3, 2.1e-6))
+    assert (found["WAKE_RAMP_US"], found["WAKE_PD_US"]) == pytest.approx((11.0, 16.0))
+    assert residual < 1e-6
+
+
+def test_parameters_take_the_second_supply_below_a_high_corner():
+    # At 1.32 V the second run sits at 1.26 V, so the same rise of current
+    # means a falling gain.
+    terms, table, room, total = known_runs()
+    found, _ = model.parameters(1.32, terms, table, 11e-6, 16e-6)
+    assert found["SUPPLY_GAIN"] == pytest.approx(-0.001 / 0.06 * total[room])
+
+
+def test_parameters_refuse_a_missing_temperature():
+    terms, table, _, _ = known_runs()
+    with pytest.raises(harness.BenchError):
+        model.parameters(1.2, terms[1:], table, 11e-6, 16e-6)
+    with pytest.raises(harness.BenchError):
+        model.parameters(1.2, terms, table[1:], 11e-6, 16e-6)
+
+
+def test_parameters_refuse_a_garbled_term():
+    terms, table, _, _ = known_runs()
+    terms[2] = dict(terms[2], ctat=float("nan"))
+    with pytest.raises(measure.MeasureError):
+        model.parameters(1.2, terms, table, 11e-6, 16e-6)
