@@ -9,41 +9,41 @@ module logic_tb;
   // ----------------------------------------------------------------------------
   // Settings
   // ----------------------------------------------------------------------------
-  localparam real SUPPLY_V        = 1.2;
-  localparam real ROOM_C          = 27.0;
-  localparam real SAMPLE_NS       = 10.0;
-  localparam int  WINDOW_SAMPLES  = 6000;      // 60 us
-  localparam int  FINAL_SAMPLES   = 500;       // mean over the last 5 us
-  localparam int  RAMP_SAMPLES    = 100;       // 1 us from zero
-  localparam real STEP_NS         = 100.0;     // between reset steps
-  localparam real OFF_NS          = 20.0e3;
-  localparam real OFF_SETTLE_NS   = 1.0e3;
-  localparam real DWELL_NS        = 20.0e3;
-  localparam real STEADY_NS       = 2.0e3;
+  localparam real SUPPLY_V         = 1.2;
+  localparam real ROOM_C           = 27.0;
+  localparam real SAMPLE_NS        = 10.0;
+  localparam int  WINDOW_SAMPLES   = 6000;       // 60 us
+  localparam int  FINAL_SAMPLES    = 500;        // mean over the last 5 us
+  localparam int  RAMP_SAMPLES     = 100;        // 1 us from zero
+  localparam real STEP_NS          = 100.0;      // between reset steps
+  localparam real OFF_NS           = 20.0e3;
+  localparam real OFF_SETTLE_NS    = 1.0e3;
+  localparam real DWELL_NS         = 20.0e3;
+  localparam real STEADY_NS        = 2.0e3;
 
-  localparam real SETTLE_BAND     = 0.005;
-  localparam real WAKE_LIMIT_NS   = 25.0e3;
-  localparam real OFF_LIMIT_V     = 1.0e-3;
-  localparam real UNTRIMMED_LOW_V = 0.558;
+  localparam real SETTLE_BAND      = 0.005;
+  localparam real WAKE_LIMIT_NS    = 25.0e3;
+  localparam real OFF_LIMIT_V      = 1.0e-3;
+  localparam real UNTRIMMED_LOW_V  = 0.558;
   localparam real UNTRIMMED_HIGH_V = 0.652;
-  localparam real TRIMMED_LOW_V   = 0.598;
-  localparam real TRIMMED_HIGH_V  = 0.602;
-  localparam real TARGET_V        = 0.600;
+  localparam real TRIMMED_LOW_V    = 0.598;
+  localparam real TRIMMED_HIGH_V   = 0.602;
+  localparam real TARGET_V         = 0.600;
 
   // One code adds 0.5 % of R6 at code 16, so one step of VREF is 0.5 % of
-  // VREF(16) at any code. Segments match to 0.2 LSB (three sigma, trim section
-  // of the architecture), while an inverted, reversed or crossed bus is wrong
-  // by at least one whole step at some code, so a tolerance of 0.2 step
-  // passes every matched trim and fails every such bus. A code counts as
-  // settled when its last 2 us move it by less than 0.05 step, a quarter of
-  // that tolerance.
-  localparam real STEP_SHARE      = 0.005;
-  localparam real STEP_TOLERANCE  = 0.2;
-  localparam real STEADY_SHARE    = 0.05;
+  // VREF(16) at any code. The segments hold every step within 0.2 LSB at
+  // three sigma (Semper-bias architecture, section 4), while an inverted,
+  // reversed or crossed bus is wrong by at least one whole step at some code.
+  // A tolerance of 0.2 step therefore passes every matched trim and fails
+  // every such bus. A code counts as settled when its last 2 us move it by
+  // less than 0.05 step, a quarter of that tolerance.
+  localparam real STEP_SHARE       = 0.005;
+  localparam real STEP_TOLERANCE   = 0.2;
+  localparam real STEADY_SHARE     = 0.05;
 
-  localparam int  MIDDLE_CODE     = 16;
-  localparam int  WAKE_CODE       = 31;
-  localparam int  LAST_CODE       = 31;
+  localparam int  MIDDLE_CODE      = 16;
+  localparam int  WAKE_CODE        = 31;          // largest R6, slowest pole
+  localparam int  LAST_CODE        = 31;
 
   // ----------------------------------------------------------------------------
   // Macro
