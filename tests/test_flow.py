@@ -2,6 +2,7 @@
 # test_flow.py  Readers of the ORFS metrics, DRC report and slack log
 # ==============================================================================
 
+import importlib.util
 import shutil
 import sys
 from pathlib import Path
@@ -122,3 +123,12 @@ def test_missing_drc_report_fails(tmp_path):
     (reports / "6_drc.lyrdb").unlink()
     with pytest.raises(flow.FlowError, match="KLayout"):
         flow.figures(logs, reports, slack)
+
+
+def test_missing_flow_fails(tmp_path, monkeypatch):
+    specification = importlib.util.spec_from_file_location("flow_run", REPO / "benches" / "flow" / "run.py")
+    flow_run = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(flow_run)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(flow.FlowError, match="no ORFS Makefile"):
+        flow_run.run_flow(tmp_path, "1", ["finish"], tmp_path / "flow.log")

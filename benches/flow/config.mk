@@ -21,6 +21,10 @@ export SLOW_LIB_FILES    = $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES    = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# The clock is virtual, so the CTS step finds no clock net (CTS-0083), builds
+# no tree and only repairs timing. The cluster and buffer settings that the
+# Liberty fanout limit of 8 asks of a tree have nothing to act on.
+
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
@@ -34,8 +38,8 @@ export PLACE_DENSITY = 0.3
 # ------------------------------------------------------------------------------
 # Kit traps
 # ------------------------------------------------------------------------------
-# The platform's tracks miss the cell grid, and decap cells in the fill break
-# detailed routing.
+# The platform's tracks miss the cell grid, and decap cells among the fill can
+# break M1.b, so the fill is plain filler cells.
 export MAKE_TRACKS   = $(PROJECT_ROOT)/benches/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/benches/flow/fastroute.tcl
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2
