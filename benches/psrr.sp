@@ -32,6 +32,9 @@ cload  vref  0  5p
 .include nodeset.inc
 
 .control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(vsrc)
 op
 let vref_op_mv = 1000 * v(vref)
 print vref_op_mv
@@ -39,5 +42,8 @@ ac dec 20 100 10meg
 let rejection = -db(v(vref) / v(vsrc))
 meas ac db_10k find rejection at=10k
 meas ac db_1m  find rejection at=1meg
+
+* rejection curve for the datasheet
+wrdata psrr.txt rejection
 .endc
 .end
