@@ -18,7 +18,7 @@ CORNER   ?= tt_27c_1v20
 CONFIGS  := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 CORES    := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: check test rtl layout plots signoff wake nodeset crossings clean
+.PHONY: check test rtl layout plots signoff wake nodeset crossings datasheet noise clean
 
 # ------------------------------------------------------------------------------
 # Full check
@@ -130,6 +130,26 @@ crossings: layout
 	signoff sim -j 2 --samples 0 crossings/crossings.toml trim --corner $(CROSSING_TRIM) \
 	    > $(BUILD)/logs/crossings_trim.log 2>&1 || true
 	python3 tools/semper/crossings.py doc/crossings.md $(BUILD)/logs $(CROSSING_BENCHES) trim
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# The curves and the generated parts of doc/datasheet.md come from the folders
+# that `make signoff` leaves. The script stops on a run of another tree;
+# DATASHEET_FLAGS can pass --older to draw it anyway, and --bench NAME=DIR to
+# read one bench from a `signoff sim` folder.
+RUN             ?= $(BUILD)/signoff/semper_bias
+CORE_RUN        ?= $(BUILD)/signoff/sb_core
+DATASHEET_FLAGS ?=
+
+datasheet: $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/.installed)
+	$(PYTHON) tools/datasheet.py $(RUN) --core-run $(CORE_RUN) $(DATASHEET_FLAGS)
+
+# Output noise and the rhigh thermal-noise check, outside CI. The datasheet
+# quotes their figures by hand, with the commit of the run.
+noise: layout
+	signoff sim $(CORES) --samples 0 signoff/semper_bias.toml noise --corner $(CORNER)
+	signoff sim $(CORES) --samples 0 signoff/semper_bias.toml rhigh_noise --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Clean
