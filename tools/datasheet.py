@@ -641,12 +641,21 @@ def pyplot():
     return plt
 
 
+def write_png(plt, figure, path):
+    # A palette of 64 colours keeps a dense transient under 80 kB.
+    from PIL import Image
+    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    plt.close(figure)
+    with Image.open(path) as picture:
+        small = picture.convert("RGB").quantize(colors=64)
+    small.save(path, optimize=True)
+
+
 def save(plt, figure, path, title):
     subject, _, run = title.partition(": ")
     figure.suptitle(subject + "\n" + textwrap.fill(run, 150), fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata={"Software": None})
-    plt.close(figure)
+    write_png(plt, figure, path)
 
 
 def colour(corner):
@@ -760,8 +769,7 @@ def plot_blocks(plt, path):
     axes.set_ylim(0, 4.6)
     axes.axis("off")
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata={"Software": None})
-    plt.close(figure)
+    write_png(plt, figure, path)
 
 
 # ------------------------------------------------------------------------------
@@ -880,14 +888,6 @@ def main(argv=None):
         raise DatasheetError(f"{run}/report.json has no figure spec.untrimmed_sigma")
     untrimmed = read_untrimmed(Path(folder("trim", TYPICAL)).parent, TYPICAL, count, sigma)
 
-    plt = pyplot()
-    plot_blocks(plt, root / PNG["blocks"])
-    plot_wake(plt, wakes, root / PNG["wake"], f"Wake after the 1 us supply ramp and after PD falls, code 31: {caption_run('wake')}")
-    plot_trim(plt, trims, root / PNG["trim"], f"VREF of every trim code: {caption_run('trim')}")
-    plot_untrimmed(plt, untrimmed, root / PNG["untrimmed"], f"Untrimmed VREF, {count} mismatch samples at {TYPICAL}: {caption_run('trim')}")
-    plot_drift(plt, drifts, root / PNG["drift"], f"VREF after trim, -40 to 85 C: {caption_run('drift')}")
-    plot_psrr(plt, curves, root / PNG["psrr"], f"Supply rejection, code 16, 5 pF: {caption_run('psrr')}")
-
     # Text
     names = ", ".join(corners)
     extracted = "Extracted core, other blocks as schematics"
@@ -918,6 +918,16 @@ def main(argv=None):
     text = replace_block(text, "rows", rows)
     for name, words in captions.items():
         text = replace_block(text, f"caption {name}", [f"*{words}*"])
+
+    # Pictures and text
+    plt = pyplot()
+    plot_blocks(plt, root / PNG["blocks"])
+    plot_wake(plt, wakes, root / PNG["wake"], f"Wake after the 1 us supply ramp and after PD falls, code 31: {caption_run('wake')}")
+    plot_trim(plt, trims, root / PNG["trim"], f"VREF of every trim code: {caption_run('trim')}")
+    plot_untrimmed(plt, untrimmed, root / PNG["untrimmed"], f"Untrimmed VREF, {count} mismatch samples at {TYPICAL}: {caption_run('trim')}")
+    plot_drift(plt, drifts, root / PNG["drift"], f"VREF after trim, -40 to 85 C: {caption_run('drift')}")
+    plot_psrr(plt, curves, root / PNG["psrr"], f"Supply rejection, code 16, 5 pF: {caption_run('psrr')}")
+
     doc.write_text(text)
     print(f"datasheet.py: wrote {args.doc} and {len(PNG)} pictures from {run_words}")
 
