@@ -426,7 +426,7 @@ def test_run_of_present_tree(tree):
         {"benches/../cells/a.sp": digest("second\n"), "benches/b.sp": digest("deck\n"), "build/x.gds": "0"}))
     assert origin.present and origin.commit == head(tree) and not origin.unlike_commit
     assert origin.uncompared == ("build/x.gds",)
-    assert origin.words() == f"signoff 1.6c run of small.toml, commit {head(tree)}"
+    assert origin.words() == f"signoff 1.6c run of small.toml, inputs as in commit {head(tree)}"
 
 
 def test_run_of_older_commit(tree):
@@ -442,7 +442,7 @@ def test_run_of_uncommitted_tree(tree):
         {"cells/a.sp": digest("second\n"), "benches/b.sp": digest("other\n")}))
     assert origin.differing == ("benches/b.sp",)
     assert origin.commit == head(tree) and origin.unlike_commit == ("benches/b.sp",)
-    assert "uncommitted tree nearest commit" in origin.words()
+    assert f"inputs nearest commit {head(tree)} with benches/b.sp differing" in origin.words()
 
 
 def test_run_without_inputs_fails(tree):
@@ -466,6 +466,21 @@ def test_deck_copy_matches():
     swapped = (CASES / "run.sp").read_text().replace("vsup   vsrc  0  dc {vdd} ac 1\nrsup   vsrc  vdd  10",
                                                       "rsup   vsrc  vdd  10\nvsup   vsrc  0  dc {vdd} ac 1")
     assert not datasheet.deck_matches(deck, swapped)
+
+
+def test_sim_folder_deck_checked(tmp_path):
+    run = tmp_path / "spec" / "psrr" / "tt_27c_1v20"
+    run.mkdir(parents=True)
+    shutil.copy(CASES / "run.sp", run / "run.sp")
+    words = datasheet.sim_source(CASES, "signoff/small.toml", "psrr", tmp_path, ["tt_27c_1v20"])
+    assert words.startswith(f"`signoff sim` of psrr in {tmp_path}, whose deck equals deck.sp of ")
+    rewrite(run / "run.sp", "print vref_op_mv", "print vref")
+    with pytest.raises(DatasheetError, match="not deck.sp"):
+        datasheet.sim_source(CASES, "signoff/small.toml", "psrr", tmp_path, ["tt_27c_1v20"])
+    with pytest.raises(DatasheetError, match="does not exist"):
+        datasheet.sim_source(CASES, "signoff/small.toml", "psrr", tmp_path, ["ss_m40c_1v08"])
+    with pytest.raises(DatasheetError, match="no deck bench"):
+        datasheet.sim_source(CASES, "signoff/small.toml", "wake", tmp_path, ["tt_27c_1v20"])
 
 
 # ------------------------------------------------------------------------------

@@ -353,11 +353,11 @@ class Provenance:
     def words(self):
         text = f"signoff {self.version} run of {self.config}"
         if self.commit is None:
-            text += ", of no commit in the history"
+            text += ", inputs of no commit in the history"
         elif self.unlike_commit:
-            text += f", of an uncommitted tree nearest commit {self.commit} ({', '.join(self.unlike_commit)} differing)"
+            text += f", inputs nearest commit {self.commit} with {', '.join(self.unlike_commit)} differing (an uncommitted tree)"
         else:
-            text += f", commit {self.commit}"
+            text += f", inputs as in commit {self.commit}"
         if self.differing:
             text += f"; changed in the present tree since: {', '.join(self.differing)}"
         return text
@@ -810,22 +810,22 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
-def sim_source(root, name, folder, corners):
+def sim_source(root, config, name, folder, corners):
     # A `signoff sim` folder keeps no input hashes, so its deck alone is
     # compared with the present tree.
-    deck = load_toml(Path(root, CONFIG))
-    decks = {bench["name"]: bench.get("deck") for bench in deck.get("bench", [])}
+    decks = {bench["name"]: bench.get("deck") for bench in load_toml(Path(root, config)).get("bench", [])}
     if not decks.get(name):
-        raise DatasheetError(f"{CONFIG} has no deck bench {name}")
+        raise DatasheetError(f"{config} has no deck bench {name}")
     deck_text = text_of(Path(root, decks[name]), "the deck")
     for corner in corners:
         run_deck = text_of(Path(folder, "spec", name, corner, "run.sp"), "the run's deck")
         if not deck_matches(deck_text, run_deck):
             raise DatasheetError(f"{folder}: the deck of {name} at {corner} is not {decks[name]} of the present tree")
-    state = git(root, "status", "--porcelain", "--", decks[name]).decode().strip()
+    changed = git(root, "status", "--porcelain", "--", decks[name]).decode().strip()
     head = git(root, "rev-parse", "--short=7", "HEAD").decode().strip()
-    where = f"the present tree at commit {head}" if not state else "the present tree (uncommitted)"
-    return f"`signoff sim` of {name} in {folder}, deck of {where}; that command keeps no input hashes, so only its deck was checked"
+    where = "the uncommitted present tree" if changed else f"commit {head}"
+    return (f"`signoff sim` of {name} in {folder}, whose deck equals {decks[name]} of {where}; "
+            "signoff sim keeps no input hashes, so only the deck was compared")
 
 
 def main(argv=None):
@@ -848,24 +848,22 @@ def main(argv=None):
         raise DatasheetError(f"the run in {run} is not of the present tree: {', '.join(origin.differing)} differ; "
                              "pass --older to draw it and say so")
     corners = config_corners(root, CONFIG)
-    sources = {bench: sim_source(root, bench, folder, corners) for bench, folder in overrides.items()}
+    sources = {bench: sim_source(root, CONFIG, bench, folder, corners) for bench, folder in overrides.items()}
     run_words = origin.words()
 
+    # A run of the drawn core made with --only keeps its report but not its
+    # rows, which are then shown as not measured.
     tables = [run_table(root, run, CONFIG)]
-    core_words = None
-    core_report = read_report(args.core_run) if Path(args.core_run, "report.json").is_file() else None
-    if core_report is None:
-        core_words = f"no run of {CORE_CONFIG} in {args.core_run}"
-        tables.append(unmeasured_table(root, CORE_CONFIG))
-    elif "spec" in core_report["not_run"] or "spec" not in core_report["checks"]:
-        core_origin = provenance(root, args.core_run, CORE_CONFIG, core_report)
-        core_words = f"{core_origin.words()}, verdict {core_report['verdict']}, did not run its rows"
+    core_report = read_report(args.core_run)
+    core_origin = provenance(root, args.core_run, CORE_CONFIG, core_report)
+    core_words = core_origin.words()
+    if "spec" in core_report["not_run"] or "spec" not in core_report["checks"]:
+        core_words += f", verdict {core_report['verdict']}, which did not run its rows"
         tables.append(unmeasured_table(root, CORE_CONFIG))
     else:
-        core_origin = provenance(root, args.core_run, CORE_CONFIG, core_report)
         if not core_origin.present and not args.older:
-            raise DatasheetError(f"the run in {args.core_run} is not of the present tree")
-        core_words = core_origin.words()
+            raise DatasheetError(f"the run in {args.core_run} is not of the present tree: "
+                                 f"{', '.join(core_origin.differing)} differ; pass --older to draw it and say so")
         tables.append(run_table(root, args.core_run, CORE_CONFIG))
     pending = read_pending(Path(root, PENDING))
 

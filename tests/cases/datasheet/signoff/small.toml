@@ -5,7 +5,7 @@ include = "signoff/small.limits.toml"
 
 [[bench]]
 name = "psrr"
-deck = "psrr.sp"
+deck = "deck.sp"
 
 [[spec]]
 name    = "accuracy_corners"
