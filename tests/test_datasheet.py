@@ -373,6 +373,9 @@ def test_table_unmeasured_row_and_sources():
     assert datasheet.source_of(schematic, ["schematic"], False) == "schematic"
     assert datasheet.source_of(schematic, ["schematic"], True) == "extracted core"
     assert datasheet.source_of(schematic, ["layout"], False) == "extracted core"
+    assert datasheet.source_of(schematic, ["configured"], True) == "configured netlist"
+    with pytest.raises(DatasheetError):
+        datasheet.source_of(schematic, ["extracted"], True)
     with pytest.raises(DatasheetError):
         datasheet.source_of(schematic, ["schematic", "layout"], True)
 

@@ -55,6 +55,11 @@ BUILD_PREFIX  = "build/"
 # Benches whose figures come from something other than the macro's netlist.
 BENCH_SOURCES = {"model": "model", "logic": "RTL", "flow": "RTL"}
 
+# signoff's netlist words in values.csv. A run of kind models calls a row
+# "schematic" when any of its blocks is one, so the run's own netlists tell
+# whether the core in it was extracted.
+NETLISTS      = {"schematic": "schematic", "layout": "extracted core", "configured": "configured netlist"}
+
 UNITS_AT      = {"vdd": "V", "temp": "C"}
 STATES        = {"met": "met", "missed": "missed", "measured": "reported", "not measured": "not measured"}
 
@@ -128,9 +133,9 @@ class Row:
     def limit(self):
         parts = []
         if self.low is not None:
-            parts.append(f"at least {self.low:g}")
+            parts.append(f"at least {self.low:.7g}")
         if self.high is not None:
-            parts.append(f"at most {self.high:g}")
+            parts.append(f"at most {self.high:.7g}")
         return ", ".join(parts) or "no limit"
 
 
@@ -144,7 +149,7 @@ def config_rows(root, config):
     name = Path(config).stem
     for spec in data.get("spec", []):
         try:
-            rows.append(Row(name, spec["name"], spec["figure"], spec.get("about", spec["name"]),
+            rows.append(Row(name, spec["name"], spec["figure"], spec.get("about") or spec["name"],
                             spec.get("unit", ""), spec.get("min"), spec.get("max"), bool(spec.get("stretch", False))))
         except KeyError as missing:
             raise DatasheetError(f"{config}: a [[spec]] row has no {missing}") from None
@@ -568,9 +573,10 @@ def source_of(row, netlists, extracted):
     kinds = set(netlists)
     if not kinds:
         return ""
-    if kinds - {"schematic", "layout"} or len(kinds) > 1:
-        raise DatasheetError(f"row {row.name}: unknown netlist {sorted(kinds)}")
-    return "extracted core" if extracted or kinds == {"layout"} else "schematic"
+    if kinds - set(NETLISTS) or len(kinds) > 1:
+        raise DatasheetError(f"row {row.name}: unknown or mixed netlists {sorted(kinds)}")
+    kind = kinds.pop()
+    return "extracted core" if kind == "schematic" and extracted else NETLISTS[kind]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -588,10 +594,12 @@ def run_table(root, folder, config):
     unknown = set(values) - {row.name for row in rows}
     if unknown:
         raise DatasheetError(f"{folder}: values of rows the configuration lacks: {sorted(unknown)}")
-    # The run's netlist of sb_core is its extraction when the core was drawn.
+    return RunTable(rows, status, values, core_extracted(folder))
+
+
+def core_extracted(folder):
     netlists = Path(folder, "netlists")
-    extracted = (netlists / "sb_core.spice").is_file() and not (netlists / "sb_core.schematic.spice").exists()
-    return RunTable(rows, status, values, extracted)
+    return (netlists / "sb_core.spice").is_file() and not (netlists / "sb_core.schematic.spice").exists()
 
 
 def table_lines(tables, corners, pending):
@@ -873,7 +881,8 @@ def main(argv=None):
         return base / bench / corner
 
     def caption_run(bench):
-        return sources.get(bench, run_words)
+        netlists = "Extracted core, other blocks as schematics" if core_extracted(overrides.get(bench, run)) else "Schematics"
+        return f"{netlists}. Run: {sources.get(bench, run_words)}"
 
     post = wake_post_module(root)
     drifts = {corner: read_drift(folder("drift", corner)) for corner in corners}
@@ -888,19 +897,18 @@ def main(argv=None):
 
     # Text
     names = ", ".join(corners)
-    extracted = "Extracted core, other blocks as schematics"
     captions = {
         "wake":      f"VREF of the wake bench at code 31 after the 1 us supply ramp (left) and after PD falls (right), "
                      f"with the settling times to 0.5 % dotted. VREF settles after PD falls in {times(wakes, 'pd_us')}, "
-                     f"and after the ramp in {times(wakes, 'ramp_us')}. {extracted}. Run: {caption_run('wake')}.",
+                     f"and after the ramp in {times(wakes, 'ramp_us')}. {caption_run('wake')}.",
         "trim":      f"VREF at 27 C and 1.2 V for every code of TRIM[4:0] at each process corner, with the chosen code circled. "
-                     f"{extracted}. Run: {caption_run('trim')}.",
+                     f"{caption_run('trim')}.",
         "untrimmed": f"VREF before trim at code 16 over the {count} mismatch samples at {TYPICAL} "
-                     f"(sigma {np.std(untrimmed, ddof=1):.1f} mV). {extracted}. Run: {caption_run('trim')}.",
+                     f"(sigma {np.std(untrimmed, ddof=1):.1f} mV). {caption_run('trim')}.",
         "drift":     f"VREF after trim from -40 to 85 C at the supply of each corner, trimmed at 27 C and 1.2 V. "
-                     f"{extracted}. Run: {caption_run('drift')}.",
+                     f"{caption_run('drift')}.",
         "psrr":      f"Supply rejection at VREF, code 16, 5 pF load, 10 Ohm supply source. The lowest rejection is "
-                     f"{lowest(curves)}. {extracted}. Run: {caption_run('psrr')}.",
+                     f"{lowest(curves)}. {caption_run('psrr')}.",
     }
     rows, listed = table_lines(tables, corners, pending)
     rows += ["", f"Rows of {CONFIG}: {run_words}. Row of {CORE_CONFIG}: {core_words}."]
