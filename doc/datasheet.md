@@ -147,7 +147,7 @@ VREF after trim against temperature is shown below for the three corners, each a
 *VREF after trim from -40 to 85 C at the supply of each corner, trimmed at 27 C and 1.2 V. Extracted core, other blocks as schematics. Run: signoff 1.6c run of signoff/semper_bias.toml, inputs nearest commit 05c7a4c with benches/nodeset.inc differing (an uncommitted tree); changed in the present tree since: benches/nodeset.inc, benches/psrr.sp.*
 <!-- end caption drift -->
 
-The supply rejection follows. The supply is fed through 10 Ohm, and PD and TRIM are driven from a quiet rail. The specification sets rejection at 10 kHz and, as a stretch, at 1 MHz. Between those frequencies the rejection passes through its minimum, which is lowest at the slow corner, so a supply with ripple between 100 kHz and 400 kHz needs its own filtering.
+The supply rejection follows. The supply is fed through 10 Ohm, and PD and TRIM are driven from a quiet rail. The specification sets rejection at 10 kHz and, as a stretch, at 1 MHz. Between those frequencies the rejection passes through its minimum, which is lowest at the slow corner, so supply ripple from about 100 kHz to 400 kHz reaches VREF with the least attenuation.
 
 ![PSRR](datasheet_psrr.png)
 
