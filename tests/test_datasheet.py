@@ -257,7 +257,7 @@ def test_place_known_answer(words, place):
     assert datasheet.parse_where(words) == place
 
 
-@pytest.mark.parametrize("words", ["", "sample 3", "tt_27c_1v20 sample", "tt_27c_1v20 vdd",
+@pytest.mark.parametrize("words", ["", "sample 3", "tt_27c_1v20 sample", "tt_27c_1v20 vdd", "tt_27c_1v20 vdd=",
                                    "tt_27c_1v20, 30 samples", "tt_27c_1v20 sample 2, sigma of 3 samples"])
 def test_place_garbled_fails(words):
     with pytest.raises(DatasheetError):
@@ -275,6 +275,8 @@ def test_cell_statistic_and_point():
     assert datasheet.corner_cell([(sigma, 15.997)]) == "16.00 (sigma of 30)"
     crossed = Place("ss", (("vdd", "1.32"),), None, None, None)
     assert datasheet.corner_cell([(crossed, 20.14338)]) == "20.14 at 1.32 V"
+    loaded = Place("tt", (("cload", "5p"), ("temp", "-40")), None, None, None)
+    assert datasheet.corner_cell([(loaded, 3.0)]) == "3 at cload=5p, -40 C"
     assert datasheet.corner_cell([(Place("tt", (), None, None, None), 1.0)]) == "1"
     assert datasheet.corner_cell([(Place("tt", (), None, None, None), 2.223571e-05)]) == "2.224e-05"
 

@@ -254,7 +254,7 @@ def parse_where(words):
             sample = int(tokens[index + 1])
             index += 2
             continue
-        found = re.fullmatch(r"(\w+)=(-?[\d.]+)", token)
+        found = re.fullmatch(r"(\w+)=([^\s=,]+)", token)
         if not found:
             raise DatasheetError(f"can't read {token!r} in the place {words!r}")
         at.append((found[1], found[2]))
@@ -540,7 +540,7 @@ def number(value):
 
 
 def place_label(at):
-    return ", ".join(f"{value} {UNITS_AT.get(key, key)}" for key, value in at)
+    return ", ".join(f"{value} {UNITS_AT[key]}" if key in UNITS_AT else f"{key}={value}" for key, value in at)
 
 
 def corner_cell(entries):
