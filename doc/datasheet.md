@@ -192,4 +192,4 @@ The core sb_core holds the 1:8 pair in common centroid with dummies, the replica
 
 ## 9 Making the datasheet
 
-The pictures of this datasheet, its table of section 5 and the captions marked as generated are written by tools/datasheet.py from the folders of a full sign-off run, with `make datasheet` after `make signoff`. The script compares the input hashes that the run recorded with the files of the present tree, names the commit whose files match, and stops when the run is of another tree unless it is told to go on, in which case every caption names the files that have changed. It reads every curve from the run's own data files and logs, and stops when a curve does not give again the figure that its bench printed. The other parts of this datasheet, section 7 included, are written by hand.
+The pictures of this datasheet, its table of section 5 and the captions marked as generated are written by tools/datasheet.py from the folders of a full sign-off run, with `make datasheet` after `make signoff`. The script compares the input hashes that the run recorded with the files of the present tree, names the commit whose files match (signoff records the cells, decks and patches, not the command scripts or configurations, so only those are compared), and stops when the run is of another tree unless it is told to go on, in which case every caption names the files that have changed. It reads every curve from the run's own data files and logs, and stops when a curve does not give again the figure that its bench printed. The other parts of this datasheet, section 7 included, are written by hand.
