@@ -4,44 +4,7 @@
 
 `timescale 1ns / 1ps
 
-// The parameters are those of sb_reference, passed down unchanged, with the
-// same typical defaults. sb_reference names the block run behind each one.
-module semper_bias #(
-  parameter real VDD_ON       = 0.9,
-  parameter real WAKE_PD_US   = 15.89046,
-  parameter real WAKE_RAMP_US = 11.82014,
-  parameter real LOAD_F       = 5.03e-12,
-  parameter real VDD_RUN      = 1.2,
-  parameter real CTAT_0       = 0.2898534,
-  parameter real CTAT_1       = -0.0002509677,
-  parameter real CTAT_2       = 2.174149e-07,
-  parameter real CTAT_3       = 1.160767e-09,
-  parameter real PTAT_0       = 0.1111546,
-  parameter real PTAT_1       = 0.0003785318,
-  parameter real PTAT_2       = 2.318458e-07,
-  parameter real PTAT_3       = 8.262308e-10,
-  parameter real CORR_0       = -0.0001445167,
-  parameter real CORR_1       = -0.0001466816,
-  parameter real CORR_2       = -3.521133e-07,
-  parameter real CORR_3       = 8.502757e-10,
-  parameter real SUPPLY_GAIN  = 0.003480819,
-  parameter real R2_OHM       = 487413.8,
-  parameter real R2_TC1       = -0.0023,
-  parameter real R2_TC2       = 2.100002e-06,
-  parameter real RATIO_0      = 3.968718,
-  parameter real RATIO_1      = -0.000152617,
-  parameter real RATIO_2      = 4.4275e-07,
-  parameter real VREF_RUN     = 0.6,
-  parameter real OUT_SLOPE    = 0.02926028,
-  parameter real R6_BASE_OHM  = 167548.8,
-  parameter real R6_SEG0_OHM  = 1003.309,
-  parameter real R6_SEG1_OHM  = 2000.64,
-  parameter real R6_SEG2_OHM  = 3996.79,
-  parameter real R6_SEG3_OHM  = 7988.673,
-  parameter real R6_SEG4_OHM  = 15969.76,
-  parameter real R6_TC1       = -0.00229316,
-  parameter real R6_TC2       = 2.103995e-06
-) (
+module semper_bias (
   input  logic       PD,
   input  logic [4:0] TRIM,
   input  real        vdd,    // supply, V
@@ -63,42 +26,9 @@ module semper_bias #(
   );
 
   // reference core
-  sb_reference #(
-    .VDD_ON       (VDD_ON),
-    .WAKE_PD_US   (WAKE_PD_US),
-    .WAKE_RAMP_US (WAKE_RAMP_US),
-    .LOAD_F       (LOAD_F),
-    .VDD_RUN      (VDD_RUN),
-    .CTAT_0       (CTAT_0),
-    .CTAT_1       (CTAT_1),
-    .CTAT_2       (CTAT_2),
-    .CTAT_3       (CTAT_3),
-    .PTAT_0       (PTAT_0),
-    .PTAT_1       (PTAT_1),
-    .PTAT_2       (PTAT_2),
-    .PTAT_3       (PTAT_3),
-    .CORR_0       (CORR_0),
-    .CORR_1       (CORR_1),
-    .CORR_2       (CORR_2),
-    .CORR_3       (CORR_3),
-    .SUPPLY_GAIN  (SUPPLY_GAIN),
-    .R2_OHM       (R2_OHM),
-    .R2_TC1       (R2_TC1),
-    .R2_TC2       (R2_TC2),
-    .RATIO_0      (RATIO_0),
-    .RATIO_1      (RATIO_1),
-    .RATIO_2      (RATIO_2),
-    .VREF_RUN     (VREF_RUN),
-    .OUT_SLOPE    (OUT_SLOPE),
-    .R6_BASE_OHM  (R6_BASE_OHM),
-    .R6_SEG0_OHM  (R6_SEG0_OHM),
-    .R6_SEG1_OHM  (R6_SEG1_OHM),
-    .R6_SEG2_OHM  (R6_SEG2_OHM),
-    .R6_SEG3_OHM  (R6_SEG3_OHM),
-    .R6_SEG4_OHM  (R6_SEG4_OHM),
-    .R6_TC1       (R6_TC1),
-    .R6_TC2       (R6_TC2)
-  ) reference (
+  // Its defaults are the typical corner. The model bench sets another corner's
+  // parameters on dut.reference by defparam.
+  sb_reference reference (
     .pd    (pd),
     .pdb   (pdb),
     .shunt (shunt),

@@ -37,7 +37,7 @@ VREF_16 = R6_CODE_16 * 4.0 * 0.401 / 480e3
 
 
 def simulate(tmp_path, body):
-    overrides = ",\n".join(f"    .{name}({value!r})" for name, value in PARAMS.items())
+    overrides = "\n".join(f"  defparam dut.reference.{name} = {value!r};" for name, value in PARAMS.items())
     bench = tmp_path / "bench.sv"
     bench.write_text(f"""`timescale 1ns / 1ps
 module bench;
@@ -46,9 +46,8 @@ module bench;
   real vdd = 1.2;
   real temp = 27.0;
   real VREF;
-  semper_bias #(
+  semper_bias dut (.PD(PD), .TRIM(TRIM), .vdd(vdd), .temp(temp), .VREF(VREF));
 {overrides}
-  ) dut (.PD(PD), .TRIM(TRIM), .vdd(vdd), .temp(temp), .VREF(VREF));
   task automatic show(input string name);
     $display("%s = %.9e", name, VREF);
   endtask

@@ -1,6 +1,4 @@
-# Real-number model
-
-This is the section on the model, drafted for the README.
+# Semper-bias real-number model
 
 ## 1 Model
 
@@ -41,7 +39,7 @@ CTAT, PTAT and CORR are cubic in T', RATIO is quadratic, and R2 is R2_OHM (1 + R
 
 ## 3 Parameters
 
-Every parameter is a real parameter of sb_reference, passed through by the top with the same name and default. The defaults are the typical corner from the model bench at tt_27c_1v20 with the extracted core (commit 3b0f189); the bench writes the set of any corner it runs into its folder. The parameters and the block runs that give them are listed below.
+Every parameter is a real parameter of sb_reference, and the top has none. A bench sets another corner's set on the instance dut.reference by defparam, as the model bench does. The defaults are the typical corner from the model bench at tt_27c_1v20 with the extracted core (commit 3b0f189); the bench writes the set of any corner it runs into its folder. The parameters and the block runs that give them are listed below.
 
 | parameter | unit | meaning | block run |
 |---|---|---|---|
@@ -74,7 +72,7 @@ The command bench model (benches/model.py, tools/semper/model_fit.py) runs at on
 
 A core loop point counts only where the output current moved by less than 1e-4 of itself over its last 10 us and the pair holds at least two thermal voltages between a and d1. The extraction renames devices inside sb_core, so the bench probes the nets a, b, d1, s and r5 and reads devices of sb_mirror, which stays a schematic. At ss_m40c_1v08 the core settles with a time constant near 3 us at 85 C, which a 40 us point did not cover.
 
-The bench then writes semper_bias_params.svh and model_bench.sv into its folder, runs the model in Icarus (the same wake, then the drift grid of -40 to 85 C in 5 K steps at the corner's supply, 50 us a point), and runs the transistors over the same grid with the trim search and the drift sweep of the drift bench, at the code that the transistor trim chooses at 27 C and 1.2 V. It prints vref_error_mv, the largest |model - transistors| over the grid, with the code, both drifts, both wake times of each and the parameters. Any failed simulation, compile or reading exits non-zero.
+The bench then writes semper_bias_params.svh (defparam lines) and model_bench.sv into its folder, runs the model in Icarus (the same wake, then the drift grid of -40 to 85 C in 5 K steps at the corner's supply, 50 us a point), and runs the transistors over the same grid with the trim search and the drift sweep of the drift bench, at the code that the transistor trim chooses at 27 C and 1.2 V. It prints vref_error_mv, the largest |model - transistors| over the grid, with the code, both drifts, both wake times of each and the parameters. Any failed simulation, compile or reading exits non-zero.
 
 Run it at one corner with
 
