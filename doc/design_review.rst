@@ -183,7 +183,7 @@ The core was drawn by layout/sb_core.py and its extracted netlist put in place o
      - serious
      - Each rhigh is one bent PCell with both heads on one side; the schematic gives the same l and b, chosen so that the kit's leff equals the design length (resistor joints note).
      - lvs of signoff/sb_core.toml (l, w and b), the CI run time.
-     - Fixed. One pass of ``make signoff`` takes 609 s on 8 cores.
+     - Fixed. One pass of ``make signoff`` took 609 s on 8 cores with the drawn core, and takes about 13 minutes since the model, logic and flow benches and their faults were added.
    * - L3
      - The extraction renames the core's devices, so the wake and startup decks, which read M2 and a unit of M1 by name, gave no value.
      - serious
@@ -196,3 +196,44 @@ The core was drawn by layout/sb_core.py and its extracted netlist put in place o
      - Spines moved to the side of the ports with wider spacing, and the Miller capacitor set to 58 um (about 5.1 pF), which lifts f_u by about 10 %; 54 um rang after PD (extracted wiring and wake note).
      - Project rows wake_pd_margin and wake_ramp_margin, locked row stability.
      - Fixed. 17.1 us after the ramp and 14.6 us after PD at ss, with a phase margin of 66.8 degrees there.
+
+Model, logic and datasheet
+==========================
+
+The model, the logic benches and the datasheet's curves change no block of the macro, so they needed no new review of the plan. Their first runs showed the cases M1 to M4 below; the figures come from ``make signoff`` on the commit that carries this file unless a status names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 33 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix as built, or reason for none
+     - test or run that covers it
+     - status
+   * - M1
+     - The model bench read each core loop point after a 40 us wake. At ss_m40c_1v08 and 85 C the core settles with a time constant near 3 us, and the output current was still moving at the read, so the fitted terms were not those of the settled loop.
+     - moderate
+     - Each point is read after 60 us, and the bench stops when the output current moved by more than 1e-4 of itself over the last 10 us, or when V(a) - V(d1) is under two thermal voltages.
+     - Locked row model_agreement at every corner.
+     - Fixed. The model meets the transistors within 0.08, 0.07 and 0.25 mV at tt, ss and ff over -40 to 85 C.
+   * - M2
+     - The flow's KLayout deck marks 13 density rules on routed sb_ctrl (Activ, GatPoly and Metal1 to Metal5 density and fill). The stock fill reaches 13 to 17 % on Metal2 to TopMetal2 and places none on Metal1, Activ or GatPoly.
+     - minor
+     - None in the block. The rules are chip-wide (global and 800 um windows), which a block of seven cells on a 100 um die cannot meet with its own fill. The markers are printed as flow.density_markers, kept out of flow.violations, and listed in signoff/pending (flow density rules note).
+     - flow bench, locked row flow_violations.
+     - Open, left to the fill of the macro and the chip. flow_violations is 0 with no routing DRC and no antenna violation.
+   * - M3
+     - The rejection curve of the datasheet has its minimum between the two frequencies that the rows judge: 12.0 dB at 178 kHz at ss_m40c_1v08, against 28.6 dB at 398 kHz at tt_27c_1v20 and 29.3 dB at 112 kHz at ff_85c_1v32. Supply ripple in that band reaches VREF with the least attenuation at the slow corner.
+     - moderate
+     - None. The specification judges rejection at 10 kHz (33.2 dB at ss) and, as a stretch, at 1 MHz (31.7 dB at ss), and both hold. The dip lies above the loop's unity-gain frequency at ss (63.1 kHz, loop bench), and its mechanism has not been analysed further. The datasheet shows the curve at the three corners so that the transceiver's supply filter can be chosen against it.
+     - psrr bench, its curve in the datasheet.
+     - Reported, no row.
+   * - M4
+     - Output noise from .noise at tt_27c_1v20, code 16, is 4.80 uV/sqrt(Hz) at 1 kHz, 218 uV rms from 0.1 to 10 Hz and 979 uV rms from 10 Hz to 100 kHz, high for a reference. The mirror legs, the OTA input pair and the core's rhigh resistors contribute most at 10 kHz, by an exploration deck not kept.
+     - moderate
+     - None. The specification sets no noise limit. The figures and the spectrum's shape are given in the datasheet, and a check shows that the kit's rhigh model makes thermal noise (1.0001 times sqrt(4kTR)), so the figure is not lowered by a silent resistor.
+     - noise and rhigh_noise benches, ``make noise`` outside CI, on commit 5ba21a2.
+     - Reported, no row.
+

@@ -19,7 +19,7 @@ Semper-bias is a curvature-compensated, all-CMOS, current-mode 600 mV voltage re
 
 ## 1 Results
 
-The table below holds every figure of the specification that is measured so far. All come from one full run of `make signoff` (signoff 1.6c, `signoff run` of signoff/semper_bias.toml and signoff/sb_core.toml) on the commit that carries this table. Every row simulates the drawn core sb_core from its extracted netlist (Magic, capacitance only), with the other blocks from their schematics, junction areas and estimated wire loads between blocks; the figures marked "extracted" are those. In brackets beside the main figures stands the schematic's figure of the same circuit, from `signoff sim --schematic --samples 0` of the same commit (wake, loop, psrr, trim, drift at the three corners), where the two differ. Accuracy and drift figures are after trim, untrimmed figures are at code 16, and mismatch runs use 30 fixed seeds. Open rows are listed in signoff/pending with their reasons.
+The table below holds every figure of the specification. All come from one full run of `make signoff` (signoff 1.6c, `signoff run` of signoff/semper_bias.toml and signoff/sb_core.toml) on the commit that carries this table. Every row simulates the drawn core sb_core from its extracted netlist (Magic, capacitance only), with the other blocks from their schematics, junction areas and estimated wire loads between blocks; the figures marked "extracted" are those. In brackets beside the main figures stands the schematic's figure of the same circuit, from `signoff sim --schematic --samples 0` of the same commit (wake, loop, psrr, trim, drift at the three corners), where the two differ. Accuracy and drift figures are after trim, untrimmed figures are at code 16, and mismatch runs use 30 fixed seeds. The model and logic rows are marked by what they judge: the model against the extracted core, and the RTL of sb_ctrl in Icarus and in the OpenROAD flow. Open rows are listed in signoff/pending with their reasons.
 
 | row | limit | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 | state |
 |---|---|---|---|---|---|
@@ -40,7 +40,11 @@ The table below holds every figure of the specification that is measured so far.
 | PSRR at 10 kHz (dB), extracted | at least 30 | 41.0 (40.2) | 33.2 (33.3) | 43.6 (42.8) | met |
 | PSRR at 10 kHz, drawn core alone (dB), extracted | at least 30 | 41.0 | 33.2 | 43.6 | met (signoff/sb_core.toml) |
 | PSRR at 1 MHz (dB), extracted | stretch, at least 20 | 32.7 | 31.7 | 33.1 | met |
-| model agreement, logic bench, reset test, flow | | not built | | | open |
+| model against transistors, largest VREF difference over -40 to 85 C (mV), model and extracted | at most 1.5 | 0.08 | 0.07 | 0.25 | met |
+| logic bench, failed checks, model and RTL | 0 | 0 | | | met |
+| reset test, unknown outputs, RTL in Icarus | 0 | 0 | | | met |
+| flow violations of sb_ctrl, routed | 0 | 0 | | | met |
+| worst slack of sb_ctrl at the slow and fast Liberty corners, 5 % derate (ns) | at least 0 | 0.833, 0.641 | | | met |
 
 The project's own rows from the same run are listed next, all on the extracted core. The crossed wake rows run at ss_m40c_1v08 with 1.32 V and at ff_85c_1v32 with 1.08 V.
 
@@ -56,9 +60,9 @@ The project's own rows from the same run are listed next, all on the extracted c
 | VREF before trim, no mismatch, trim room (mV) | 575 to 635 | 599.1 | 641.4 | 565.5 | missed at ss and ff |
 | VREF after trim, 30 mismatch samples (mV) | 598 to 602 | | 598.69 to 607.34, 1 out | 571.75 to 601.34, 12 out | missed |
 | start-up yield over 30 mismatch samples, 27 C and -40 C | 1 | 1.0, 1.0 | | | met |
-| planted faults d1_switch_to_vss and pair_drain_crossed caught | | caught | | | met |
+| planted faults d1_switch_to_vss, trim_shunts_crossed, shunt_polarity and pair_drain_crossed caught | | caught | | | met |
 
-The drawn core moved the untrimmed VREF at typical by 3.6 mV (602.7 mV on the schematic), within the 6 mV of vref_typical and the trim range; the drift at typical by 4.3 ppm/C, under the limit of 150 and still missing the stretch of 40. The compensation capacitor was reduced from 61 to 58 um when the extracted wiring slowed the ramp wake at ss_m40c_1v08 past the 20 us margin (20.05 us); the note on extracted wiring and wake gives the attempts. The trim rows at ss and ff are missed because the untrimmed VREF moves with the threshold of M2 (641.4 and 565.5 mV at code 16, extracted) and the untrimmed sigma of 16 mV is three times the plan's budget; both are analysed in the notes on the untrimmed process spread and on the lift sinks' mismatch. One pass of `make signoff` took 609 s on 8 cores; the whole of .ci/run is given in section 5.
+The drawn core moved the untrimmed VREF at typical by 3.6 mV (602.7 mV on the schematic), within the 6 mV of vref_typical and the trim range; the drift at typical by 4.3 ppm/C, under the limit of 150 and still missing the stretch of 40. The compensation capacitor was reduced from 61 to 58 um when the extracted wiring slowed the ramp wake at ss_m40c_1v08 past the 20 us margin (20.05 us); the note on extracted wiring and wake gives the attempts. The trim rows at ss and ff are missed because the untrimmed VREF moves with the threshold of M2 (641.4 and 565.5 mV at code 16, extracted) and the untrimmed sigma of 16 mV is three times the plan's budget; both are analysed in the notes on the untrimmed process spread and on the lift sinks' mismatch. One pass of `make signoff` took about 13 minutes on 8 cores (563 s for the rows and 196 s for the three faults of the macro); the whole of .ci/run is given in section 7.
 
 ## 2 Pins
 
@@ -104,9 +108,44 @@ The project writes no script of its own that measures LU.b (a substrate tie with
 
 The extraction renames devices (X0, X1 and so on) and keeps net names, so the whole-circuit benches probe nets or schematic devices outside the core: the wake deck reads the mirror's leg into b, and the startup deck judges the pair by V(g2) - V(g1). The design benches core_terms and mismatch_terms read devices inside the core and run with `signoff sim --schematic`.
 
-## 5 Use
+## 5 Model
 
-The project needs the sign-off command `signoff`, installed on the machine, and ngspice, Icarus Verilog, Yosys, KLayout (its Python module klayout is pinned in requirements-test.txt, and the Makefile's venv takes it from the machine where it is installed), Magic and netgen with the IHP SG13G2 PDK under PDK_ROOT. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+The real-number SystemVerilog model (model/semper_bias.sv with model/sb_reference.sv) takes PD, TRIM[4:0], the supply and the temperature and gives VREF with its settling after PD falls or the supply ramps. It instantiates rtl/sb_ctrl.sv, so the decoding in the path is the RTL's. VREF is k R6(code) times the leg current, whose product with R2 is the sum of the CTAT term V(a) - V(s), the PTAT term (R2/R1)(V(a) - V(d1)) and the correction (R2/R5)(V(a) - V(r5)), each cubic in temperature, plus a supply term. The wake is a dead time followed by the output pole R6 x 5 pF, placed so that VREF enters the 0.5 % band at the wake time measured at the corner. The Semper-bias real-number model document (doc/model.md) gives the equations, every parameter with the block run that gives it, and the bench.
+
+The command bench model runs, at each corner, the core loop with VREF on a bench source at seven temperatures, sb_trim alone at every code and one wake of the whole macro, fits the parameters, runs the model in Icarus over -40 to 85 C at the code that the transistor trim chooses, and compares it with the transistors over the same grid. The largest difference is 0.08, 0.07 and 0.25 mV at tt, ss and ff (table above). The planted fault trim_shunts_crossed crosses the shunt outputs of bits 4 and 2 in the netlist of sb_ctrl: the transistor trim still lands near 600 mV, but the model at that code is 12 steps away, and model_agreement fails by 36.7 to 41.4 mV.
+
+## 6 Control logic
+
+sb_ctrl is combinational (pd = PD, pdb = ~PD, shunt = ~TRIM). The logic bench (benches/logic_tb.sv, run in Icarus by benches/logic.py) places it inside the model at 27 C and 1.2 V and checks the following.
+
+| check | pass condition |
+|---|---|
+| PD high | VREF below 1 mV |
+| wake after PD falls and after a 1 us supply ramp, at code 31 | within 0.5 % of the final value in at most 25 us |
+| trim steps, codes 0 to 31 and back | each within 0.2 of a step of 0.5 % of VREF(16) |
+| VREF at code 16 | 558 to 652 mV |
+| one trim insertion, nearest code to 600 mV | 598 to 602 mV |
+| pd, pdb and shunt | equal to the function of sb_ctrl at every step |
+
+The reset test in the same bench starts with PD high and TRIM, the supply and the temperature unknown, sets them one at a time, and counts every X or Z bit on pd, pdb and shunt and every VREF that is not a finite number. pd and pdb are checked before TRIM is set, because power-down must not wait for the trim. The planted fault shunt_polarity (shunt = TRIM) gives 428 failed checks.
+
+The flow bench (benches/flow/run.py) takes rtl/sb_ctrl.sv through the stock OpenROAD flow for ihp-sg13g2 in $FLOW_HOME, in the run folder, with the settings below.
+
+| setting | value |
+|---|---|
+| corners | CORNERS = slow fast (sg13g2_stdcell slow 1.08 V 125 C, fast 1.32 V -40 C) |
+| clock | virtual, 10 ns |
+| input budget | 40 % of the period at most and 0.5 ns at least, driven by sg13g2_inv_1 |
+| output budget | 40 % of the period; 0.1 pF on pd and pdb, 0.03 pF on each shunt |
+| derate | set_timing_derate -early 0.95 -late 1.05 |
+| die | 100 x 100 um, for the platform's power grid |
+| kit settings | tracks 0.48 / 0.42 um on Metal1 to Metal5, layer adjustment 0.3, filler cells without decap, HOLD_SLACK_MARGIN 0.1 ns |
+
+The routed block has no routing DRC and no antenna violation, and its worst slack is 0.833 ns at slow and 0.641 ns at fast (both hold; setup has 1.258 ns at slow), from the flow's final database with its own parasitics. The flow's KLayout deck also marks 13 density rules (Activ, GatPoly and Metal1 to Metal5 density and fill), which are chip-wide rules that a block of seven cells cannot meet with its own fill. They are printed as flow.density_markers, kept out of flow.violations, and listed in signoff/pending (flow density rules note).
+
+## 7 Use
+
+The project needs the sign-off command `signoff`, installed on the machine, and ngspice, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, KLayout (its Python module klayout is pinned in requirements-test.txt, and the Makefile's venv takes it from the machine where it is installed), Magic and netgen with the IHP SG13G2 PDK under PDK_ROOT. The datasheet's pictures need matplotlib, which the venv installs from requirements-test.txt. Only a last line of `SIGNOFF PASS` from `signoff` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 The main job, the whole-circuit wake bench at typical, prints the final VREF and the wake times:
 
@@ -116,16 +155,18 @@ The tests and the sign-off, as CI runs them:
 
     make check
 
-`make test` runs only the project's own tests (the measurement code in tools/semper and the RTL build).
+`make test` runs only the project's own tests (the measurement code in tools/semper, the model bench's fits, the model in Icarus, the readers of the logic and flow benches, the datasheet script and the RTL build).
 
 `make layout` writes build/layout/sb_core.gds from layout/sb_core.py, and `make plots` redraws doc/sb_core_layout.png from it.
 
 `make nodeset` regenerates benches/nodeset.inc, the operating-point hints of the DC and AC benches, from a settled transient at ss_m40c_1v08 at 1.08 V and 1.32 V; run it after a change to any cell.
 
+`make datasheet` redraws the pictures of doc/datasheet.md and rewrites its generated table and captions from the folders of the last `make signoff`; it stops when the run's recorded inputs differ from the tree. `make noise` runs the output-noise bench (.noise at tt_27c_1v20, code 16, 5 pF) and the check that rhigh makes thermal noise, outside CI; the datasheet quotes their run.
+
 `make crossings` runs the wake, loop, psrr, startup and trim benches outside CI at the crossings of process, temperature, supply and passives, and rewrites the figures of doc/crossings.md (about 10 minutes on 8 cores).
 
 One pass of .ci/run on a fresh clone of commit 91c8567, with an empty HOME, took 631 s on 8 cores, of which the project's own tests took 58 s and the sign-off of the drawn core about 10 s; the rest is the sign-off of the macro. An earlier pass on ae3f093, the same circuit, took 601 s.
 
-## 6 Documents
+## 8 Documents
 
-doc/design_review.rst keeps the review of the plan and the cases found later, with their fixes and the runs that cover them. doc/notes/ keeps one note for every design failure met, with its cause and fix. A note's figures come from the run it names; where it names none, they come from exploration decks run on the schematic during design, which are not kept in the project, and not every such figure records its trim code.
+doc/datasheet.md is the macro's datasheet, with its curves from the last full run. doc/model.md describes the real-number model, its equations, parameters and bench. doc/design_review.rst keeps the review of the plan and the cases found later, with their fixes and the runs that cover them. doc/notes/ keeps one note for every design failure met, with its cause and fix. A note's figures come from the run it names; where it names none, they come from exploration decks run on the schematic during design, which are not kept in the project, and not every such figure records its trim code.

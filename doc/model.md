@@ -80,11 +80,10 @@ Run it at one corner with
 
 ## 5 Figures
 
-The figures below come from the model bench on the extracted core (`signoff sim --samples 0`, signoff 1.6c). The row model_agreement allows 1.5 mV.
+The figures below come from the model bench on the extracted core in `make signoff` (signoff 1.6c) on commit 5ba21a2; `signoff sim --samples 0` on commit a7414c0 gave the same figures. The row model_agreement allows 1.5 mV.
 
 | figure | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 |
 |---|---|---|---|
-| commit | a7414c0 | a7414c0 | a7414c0 |
 | trim code | 16 | 4 | 27 |
 | vref_error_mv, largest over -40 to 85 C (mV) | 0.083 | 0.069 | 0.248 |
 | model less transistors at 27 C (mV) | -0.057 | -0.024 | -0.169 |
@@ -93,4 +92,4 @@ The figures below come from the model bench on the extracted core (`signoff sim 
 | wake from the power-on level at code 16, transistors / model (us) | 11.82 / 11.82 | 18.06 / 18.07 | 12.94 / 12.95 |
 | worst R6 fit over the 32 codes at 27 C (Ohm) | 0.66 | 0.39 | 2.25 |
 
-The planted fault trim_shunts_crossed crosses the shunt outputs of bits 4 and 2 in the netlist of sb_ctrl. On a patched scratch copy of commit 07cc035 the model bench gave 38.7 mV at tt_27c_1v20 (code 4), 41.4 mV at ss_m40c_1v08 (code 16) and 36.7 mV at ff_85c_1v32 (code 15), where the model at the chosen code lies 12 LSB from the transistors; the row fails at all three corners.
+The planted fault trim_shunts_crossed crosses the shunt outputs of bits 4 and 2 in the netlist of sb_ctrl. In the fault run of the same `make signoff` the model bench gave 38.7 mV at tt_27c_1v20 (code 4), 41.4 mV at ss_m40c_1v08 (code 16) and 36.7 mV at ff_85c_1v32 (code 15), where the model at the chosen code lies 12 LSB from the transistors; the row fails at all three corners.
