@@ -4,33 +4,18 @@
 # ==============================================================================
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from semper import logic  # noqa: E402
+from semper import icarus, logic  # noqa: E402
 
-BENCH = ROOT / "benches" / "logic_tb.sv"
-RTL   = ROOT / "rtl" / "sb_ctrl.sv"
-TOP   = "logic_tb"
-
-
-def run_tool(command, folder, name):
-    try:
-        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, check=False)
-    except FileNotFoundError:
-        raise logic.LogicError(f"{command[0]} is not on the PATH") from None
-    text = done.stdout.decode(errors="replace")
-    notes = done.stderr.decode(errors="replace")
-    Path(folder, f"{name}.log").write_text(text + notes)
-    found = logic.complaints(text + notes)
-    if done.returncode != 0 or found:
-        cause = found[0] if found else f"exit code {done.returncode}"
-        raise logic.LogicError(f"{name} failed: {cause}")
-    return text
+BENCH     = ROOT / "benches" / "logic_tb.sv"
+RTL       = ROOT / "rtl" / "sb_ctrl.sv"
+TOP       = "logic_tb"
+TIMEOUT_S = 600
 
 
 def run(folder, model, rtl=RTL, defines=()):
@@ -42,8 +27,8 @@ def run(folder, model, rtl=RTL, defines=()):
     compiled = Path(folder, "logic_tb.vvp")
     command = ["iverilog", "-g2012", "-s", TOP, *(f"-D{define}" for define in defines),
                "-o", str(compiled), *map(str, sources)]
-    run_tool(command, folder, "iverilog")
-    text = run_tool(["vvp", "-n", str(compiled)], folder, "vvp")
+    icarus.run(command, folder, "iverilog", TIMEOUT_S, logic.LogicError)
+    text = icarus.run(["vvp", "-n", str(compiled)], folder, "vvp", TIMEOUT_S, logic.LogicError)
     return text, logic.read_output(text)
 
 

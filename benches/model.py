@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from semper import harness, measure, model_fit, ngspice  # noqa: E402
+from semper import harness, icarus, measure, model_fit, ngspice, wake  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -29,11 +28,6 @@ PAIR_MIN_VT    = 2.0
 
 WAKE_CODE      = harness.MIDDLE_CODE
 RAMP_S         = 1e-6
-PD_RISE_S      = 50e-6
-PD_FALL_S      = 70e-6
-RECORD_END_S   = 130e-6
-FINAL_SPAN_S   = 5e-6
-SETTLE_BAND    = 0.005
 # The model's PD switches where the driven pin of the transistor run is
 # half-way through its edge.
 PD_SWITCH_S    = 10e-9
@@ -209,15 +203,15 @@ def edge(start, low, high, pieces=harness.EDGE_POINTS):
 
 
 def wake_deck(setup, supply):
-    # PD is low through the ramp, high from PD_RISE_S and low again from
-    # PD_FALL_S; the driver input carries the complement.
-    pd_input = ["0 {:.6g}".format(supply), f"{PD_RISE_S:g} {supply:.6g}", *edge(PD_RISE_S, supply, 0.0),
-                f"{PD_FALL_S:g} 0", *edge(PD_FALL_S, 0.0, supply)]
+    # PD is low through the ramp, high from PD_RISE and low again from
+    # PD_FALL; the driver input carries the complement.
+    pd_input = ["0 {:.6g}".format(supply), f"{wake.PD_RISE:g} {supply:.6g}", *edge(wake.PD_RISE, supply, 0.0),
+                f"{wake.PD_FALL:g} 0", *edge(wake.PD_FALL, 0.0, supply)]
     levels = {bit: f"dc {level:.6g}" for bit, level in harness.code_levels(WAKE_CODE, supply).items()}
     lines = harness.circuit(setup, "semper_bias wake for the model", supply, "pwl(" + " ".join(pd_input) + ")", levels,
                             supply_input=f"dc {{supply}} pwl(0 0 {RAMP_S:g} {supply:.6g})")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "save v(vref)",
-              f"tran {harness.STEP_S:g} {RECORD_END_S:g} 0 {harness.MAX_STEP_S:g}",
+              f"tran {harness.STEP_S:g} {wake.RECORD_END:g} 0 {harness.MAX_STEP_S:g}",
               "wrdata wake.txt v(vref)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -225,20 +219,15 @@ def wake_deck(setup, supply):
 def wake_times(time, vref, supply):
     # The ramp's wake is counted from the instant the supply passes the
     # model's power-on level, where the model starts its own.
-    ramp_final = measure.window_mean(time, vref, PD_RISE_S - FINAL_SPAN_S, PD_RISE_S)
-    pd_final = measure.window_mean(time, vref, RECORD_END_S - FINAL_SPAN_S, RECORD_END_S)
-    ramp_time, ramp_vref = measure.window(time, vref, 0.0, PD_RISE_S)
-    ramp_s = measure.settle_time(ramp_time, ramp_vref, 0.0, ramp_final, SETTLE_BAND)
-    pd_time, pd_vref = measure.window(time, vref, PD_FALL_S, RECORD_END_S)
-    pd_s = measure.settle_time(pd_time, pd_vref, PD_FALL_S, pd_final, SETTLE_BAND)
+    settled = wake.settling(time, vref)
     power_on_s = RAMP_S * VDD_ON_V / supply
-    if ramp_s <= power_on_s:
-        raise measure.MeasureError(f"VREF settled {ramp_s * 1e6:.3f} us into the ramp, before the supply reached "
+    if settled.ramp_s <= power_on_s:
+        raise measure.MeasureError(f"VREF settled {settled.ramp_s * 1e6:.3f} us into the ramp, before the supply reached "
                                    f"{VDD_ON_V:g} V")
-    return ramp_s - power_on_s, pd_s
+    return settled.ramp_s - power_on_s, settled.pd_s
 
 
-def wake(setup, supply):
+def wake_run(setup, supply):
     ngspice.run(wake_deck(setup, supply), setup.folder, "wake", TIMEOUT_S)
     record = ngspice.read_table(setup.folder / "wake.txt", ("time", "v(vref)"))
     return wake_times(record["time"], record["v(vref)"], supply)
@@ -315,7 +304,7 @@ def model_bench(setup, found, supply, code, grid):
              "  initial begin",
              f'    trace = $fopen("{setup.folder / "model_wake.txt"}", "w");',
              '    $fdisplay(trace, "time v(vref)");',
-             f"    repeat ({int(round(RECORD_END_S * 1e9 / MODEL_STEP_NS)) + 1}) begin",
+             f"    repeat ({int(round(wake.RECORD_END * 1e9 / MODEL_STEP_NS)) + 1}) begin",
              '      $fdisplay(trace, "%.6e %.9e", $realtime * 1.0e-9, VREF);',
              f"      #({MODEL_STEP_NS});",
              "    end",
@@ -333,8 +322,8 @@ def model_bench(setup, found, supply, code, grid):
               f"      vdd = vdd + {supply / wake_steps:.9e};",
               "    end",
               f"    vdd = {supply:.9e};",
-              f"    #({(PD_RISE_S + PD_SWITCH_S - RAMP_S) * 1e9:g}) PD = 1'b1;",
-              f"    #({(PD_FALL_S - PD_RISE_S) * 1e9:g}) PD = 1'b0;",
+              f"    #({(wake.PD_RISE + PD_SWITCH_S - RAMP_S) * 1e9:g}) PD = 1'b1;",
+              f"    #({(wake.PD_FALL - wake.PD_RISE) * 1e9:g}) PD = 1'b0;",
               "  end",
               "endmodule"]
     bench = setup.folder / "model_bench.sv"
@@ -342,32 +331,12 @@ def model_bench(setup, found, supply, code, grid):
 
     compiled = setup.folder / "model_bench.vvp"
     sources = [str(setup.root / name) for name in MODEL_FILES]
-    run_tool(["iverilog", "-g2012", "-Wall", "-o", str(compiled), *sources, str(bench)], setup.folder, "iverilog")
-    text = run_tool(["vvp", "-n", str(compiled)], setup.folder, "vvp")
+    icarus.run(["iverilog", "-g2012", "-Wall", "-o", str(compiled), *sources, str(bench)], setup.folder, "iverilog",
+               TIMEOUT_S, harness.BenchError)
+    text = icarus.run(["vvp", "-n", str(compiled)], setup.folder, "vvp", TIMEOUT_S, harness.BenchError)
     values = ngspice.read_values(text, [f"vref_temp{index}" for index in range(len(grid))])
     record = ngspice.read_table(setup.folder / "model_wake.txt", ("time", "v(vref)"))
     return np.array([values[f"vref_temp{index}"] for index in range(len(grid))]), record
-
-
-def run_tool(command, folder, name):
-    try:
-        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, timeout=TIMEOUT_S,
-                              check=False)
-    except FileNotFoundError:
-        raise harness.BenchError(f"{command[0]} is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise harness.BenchError(f"{name} did not finish within {TIMEOUT_S} s") from None
-    text = done.stdout.decode(errors="replace")
-    notes = done.stderr.decode(errors="replace")
-    Path(folder, f"{name}.log").write_text(text + ngspice.STDERR_RULE + notes)
-    # Icarus warns that sb_ctrl inherits the model's timescale; any other
-    # warning or error fails the run.
-    complaints = [line for line in (text + notes).splitlines()
-                  if re.search(r"(?i)\b(error|warning|sorry)\b", line) and "timescale" not in line.lower()]
-    if done.returncode != 0 or complaints:
-        cause = complaints[0] if complaints else f"exit code {done.returncode}"
-        raise harness.BenchError(f"{name} failed: {cause}")
-    return text
 
 
 # ------------------------------------------------------------------------------
@@ -381,7 +350,7 @@ def figures():
     # block runs
     points, terms = loop_terms(setup, supply)
     r6_table = trim_network(setup, supply)
-    wake_ramp_s, wake_pd_s = wake(setup, supply)
+    wake_ramp_s, wake_pd_s = wake_run(setup, supply)
     found, r6_residual = parameters(supply, terms, r6_table, wake_ramp_s, wake_pd_s)
 
     # transistors

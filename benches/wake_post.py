@@ -10,17 +10,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from semper import measure, ngspice  # noqa: E402
+from semper.wake import FINAL_SPAN, PD_FALL, PD_RISE, RAMP_START, RECORD_END, settling  # noqa: E402
 
 # ------------------------------------------------------------------------------
-# Events of the wake deck (s)
+# Injector shares
 # ------------------------------------------------------------------------------
-RAMP_START    = 0.0
-PD_RISE       = 50e-6
-PD_FALL       = 70e-6
-RECORD_END    = 130e-6
-FINAL_SPAN    = 5e-6
-
-SETTLE_BAND   = 0.005
 RELEASE_SHARE = 0.1
 FIRE_SHARE    = 0.5
 REARM_SHARE   = 0.1
@@ -37,15 +31,9 @@ def figures(record, vref_dc):
     time, vref = record["time"], record["v(vref)"]
     idd, inject, branch = record["idd"], record["inject"], record["branch"]
 
-    # Final values
-    ramp_final = measure.window_mean(time, vref, PD_RISE - FINAL_SPAN, PD_RISE)
-    pd_final = measure.window_mean(time, vref, RECORD_END - FINAL_SPAN, RECORD_END)
-
-    # Settling
-    ramp_time, ramp_vref = measure.window(time, vref, RAMP_START, PD_RISE)
-    ramp_s = measure.settle_time(ramp_time, ramp_vref, RAMP_START, ramp_final, SETTLE_BAND)
-    wake_time, wake_vref = measure.window(time, vref, PD_FALL, RECORD_END)
-    pd_s = measure.settle_time(wake_time, wake_vref, PD_FALL, pd_final, SETTLE_BAND)
+    # Final values and settling
+    settled = settling(time, vref)
+    ramp_final, pd_final = settled.ramp_final, settled.pd_final
 
     # Supply and injector currents
     idd_on = measure.window_mean(time, idd, PD_RISE - FINAL_SPAN, PD_RISE)
@@ -71,8 +59,8 @@ def figures(record, vref_dc):
 
     final_error = measure.largest_deviation([ramp_final, pd_final], vref_dc) / vref_dc * 100
     return {
-        "ramp_us":           ramp_s * 1e6,
-        "pd_us":             pd_s * 1e6,
+        "ramp_us":           settled.ramp_s * 1e6,
+        "pd_us":             settled.pd_s * 1e6,
         "idd_on_ua":         idd_on * 1e6,
         "idd_pd_na":         idd_pd * 1e9,
         "inject_na":         inject_left * 1e9,

@@ -14,7 +14,7 @@ STANDIN = CASES / "standin_semper_bias.sv"
 
 sys.path.insert(0, str(REPO / "tools"))
 
-from semper import logic  # noqa: E402
+from semper import icarus, logic  # noqa: E402
 
 specification = importlib.util.spec_from_file_location("logic_bench", REPO / "benches" / "logic.py")
 logic_bench = importlib.util.module_from_spec(specification)
@@ -54,7 +54,7 @@ def test_bad_output_fails(case):
 def test_compiler_complaints():
     text = ("rtl/sb_ctrl.sv:5: warning: timescale for sb_ctrl inherited from another file.\n"
             "benches/logic_tb.sv:40: sorry: constant selects are not supported\n")
-    assert logic.complaints(text) == ["benches/logic_tb.sv:40: sorry: constant selects are not supported"]
+    assert icarus.complaints(text) == ["benches/logic_tb.sv:40: sorry: constant selects are not supported"]
 
 
 # ------------------------------------------------------------------------------

@@ -16,7 +16,7 @@ US = 1e-6
 
 sys.path.insert(0, str(REPO / "tools"))
 
-from semper import harness, measure  # noqa: E402
+from semper import harness, icarus, measure, wake  # noqa: E402
 
 specification = importlib.util.spec_from_file_location("model_bench", SCRIPT)
 model = importlib.util.module_from_spec(specification)
@@ -110,11 +110,11 @@ def test_shunt_levels_open_the_bits_at_one():
 # ------------------------------------------------------------------------------
 
 def wake_record(ramp_dead=2 * US, pd_dead=3 * US, tau=1 * US, final=0.6, step=0.01 * US):
-    time = np.arange(0, model.RECORD_END_S + step / 2, step)
+    time = np.arange(0, wake.RECORD_END + step / 2, step)
     ramp = np.where(time > ramp_dead, final * (1 - np.exp(-(time - ramp_dead) / tau)), 0.0)
-    since = time - model.PD_FALL_S - pd_dead
-    wake = np.where(since > 0, final * (1 - np.exp(-since / tau)), 0.0)
-    vref = np.where(time <= model.PD_RISE_S + 0.1 * US, ramp, np.where(time < model.PD_FALL_S, 0.0, wake))
+    since = time - wake.PD_FALL - pd_dead
+    after_pd = np.where(since > 0, final * (1 - np.exp(-since / tau)), 0.0)
+    vref = np.where(time <= wake.PD_RISE + 0.1 * US, ramp, np.where(time < wake.PD_FALL, 0.0, after_pd))
     return time, vref
 
 
@@ -152,18 +152,18 @@ def test_wake_times_refuse_nan():
 
 def test_run_tool_refuses_a_missing_tool(tmp_path):
     with pytest.raises(harness.BenchError):
-        model.run_tool(["nokit-no-such-tool"], tmp_path, "missing")
+        icarus.run(["nokit-no-such-tool"], tmp_path, "missing", model.TIMEOUT_S, harness.BenchError)
 
 
 @pytest.mark.parametrize("script", ["exit 1", "echo 'foo.sv:3: warning: implicit wire'", "echo 'error: bad' >&2"])
 def test_run_tool_refuses_failure_and_warnings(tmp_path, script):
     with pytest.raises(harness.BenchError):
-        model.run_tool(["sh", "-c", script], tmp_path, "tool")
+        icarus.run(["sh", "-c", script], tmp_path, "tool", model.TIMEOUT_S, harness.BenchError)
 
 
 def test_run_tool_passes_the_timescale_note(tmp_path):
     note = "echo 'rtl/sb_ctrl.sv:5: warning: timescale for sb_ctrl inherited from another file.' >&2; echo done"
-    assert model.run_tool(["sh", "-c", note], tmp_path, "tool").strip() == "done"
+    assert icarus.run(["sh", "-c", note], tmp_path, "tool", model.TIMEOUT_S, harness.BenchError).strip() == "done"
 
 
 # ------------------------------------------------------------------------------

@@ -139,51 +139,43 @@ class Row:
         return ", ".join(parts) or "no limit"
 
 
-def config_rows(root, config):
-    # Included files come first, as in signoff's own table.
+def configuration(root, config):
+    # The file and every file that it includes, included files first, as in
+    # signoff's own table.
     data = load_toml(Path(root, config))
-    rows = []
     includes = data.get("include", [])
+    chain = []
     for include in [includes] if isinstance(includes, str) else includes:
-        rows += config_rows(root, include)
+        chain += configuration(root, include)
+    return chain + [(config, data)]
+
+
+def config_rows(root, config):
     name = Path(config).stem
-    for spec in data.get("spec", []):
-        try:
-            rows.append(Row(name, spec["name"], spec["figure"], spec.get("about") or spec["name"],
-                            spec.get("unit", ""), spec.get("min"), spec.get("max"), bool(spec.get("stretch", False))))
-        except KeyError as missing:
-            raise DatasheetError(f"{config}: a [[spec]] row has no {missing}") from None
-    return [dataclasses.replace(row, config=name) for row in rows]
+    rows = []
+    for path, data in configuration(root, config):
+        for spec in data.get("spec", []):
+            try:
+                rows.append(Row(name, spec["name"], spec["figure"], spec.get("about") or spec["name"],
+                                spec.get("unit", ""), spec.get("min"), spec.get("max"), bool(spec.get("stretch", False))))
+            except KeyError as missing:
+                raise DatasheetError(f"{path}: a [[spec]] row has no {missing}") from None
+    return rows
 
 
 def config_corners(root, config):
-    data = load_toml(Path(root, config))
-    corners = []
-    includes = data.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        corners += config_corners(root, include)
-    corners += [corner["name"] for corner in data.get("corner", [])]
+    corners = [corner["name"] for _, data in configuration(root, config) for corner in data.get("corner", [])]
     if not corners:
         raise DatasheetError(f"{config} names no corner")
     return corners
 
 
 def row_samples(root, config, name):
-    def search(path):
-        data = load_toml(Path(root, path))
+    for _, data in configuration(root, config):
         for spec in data.get("spec", []):
-            if spec.get("name") == name:
-                return spec.get("samples")
-        includes = data.get("include", [])
-        for include in [includes] if isinstance(includes, str) else includes:
-            found = search(include)
-            if found is not None:
-                return found
-        return None
-    samples = search(config)
-    if not samples:
-        raise DatasheetError(f"{config} has no mismatch row {name}")
-    return int(samples)
+            if spec.get("name") == name and spec.get("samples"):
+                return int(spec["samples"])
+    raise DatasheetError(f"{config} has no mismatch row {name}")
 
 
 # ------------------------------------------------------------------------------

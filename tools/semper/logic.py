@@ -49,10 +49,3 @@ def read_output(text):
         if count != listed[name]:
             raise LogicError(f"{name} = {count:g} but {listed[name]} lines list them")
     return figures
-
-
-def complaints(text):
-    # Icarus notes that sb_ctrl inherits the model's timescale; every other
-    # warning, error or unsupported construct fails the run.
-    return [line for line in text.splitlines()
-            if re.search(r"(?i)\b(error|warning|sorry)\b", line) and "timescale" not in line.lower()]
