@@ -215,7 +215,7 @@ The model, the logic benches and the datasheet's curves change no block of the m
    * - M1
      - The model bench read each core loop point after a 40 us wake. At ss_m40c_1v08 and 85 C the core settles with a time constant near 3 us, and the output current was still moving at the read, so the fitted terms were not those of the settled loop.
      - moderate
-     - Each point is read after 60 us, and the bench stops when the output current moved by more than 1e-4 of itself over the last 10 us, or when V(a) - V(d1) is under two thermal voltages.
+     - Each point is read after 60 us (model bench loop settling note), and the bench stops when the output current moved by more than 1e-4 of itself over the last 10 us, or when V(a) - V(d1) is under two thermal voltages.
      - Locked row model_agreement at every corner.
      - Fixed. The model meets the transistors within 0.08, 0.07 and 0.25 mV at tt, ss and ff over -40 to 85 C.
    * - M2

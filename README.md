@@ -40,7 +40,7 @@ The table below holds every figure of the specification. All come from one full 
 | PSRR at 10 kHz (dB), extracted | at least 30 | 41.0 (40.2) | 33.2 (33.3) | 43.6 (42.8) | met |
 | PSRR at 10 kHz, drawn core alone (dB), extracted | at least 30 | 41.0 | 33.2 | 43.6 | met (signoff/sb_core.toml) |
 | PSRR at 1 MHz (dB), extracted | stretch, at least 20 | 32.7 | 31.7 | 33.1 | met |
-| model against transistors, largest VREF difference over -40 to 85 C (mV), model and extracted | at most 1.5 | 0.08 | 0.07 | 0.25 | met |
+| model against transistors after trim, largest VREF difference over -40 to 85 C (mV), model and extracted | at most 1.5 | 0.08 | 0.07 | 0.25 | met |
 | logic bench, failed checks, model and RTL | 0 | 0 | | | met |
 | reset test, unknown outputs, RTL in Icarus | 0 | 0 | | | met |
 | flow violations of sb_ctrl, routed | 0 | 0 | | | met |
@@ -112,7 +112,7 @@ The extraction renames devices (X0, X1 and so on) and keeps net names, so the wh
 
 The real-number SystemVerilog model (model/semper_bias.sv with model/sb_reference.sv) takes PD, TRIM[4:0], the supply and the temperature and gives VREF with its settling after PD falls or the supply ramps. It instantiates rtl/sb_ctrl.sv, so the decoding in the path is the RTL's. VREF is k R6(code) times the leg current, whose product with R2 is the sum of the CTAT term V(a) - V(s), the PTAT term (R2/R1)(V(a) - V(d1)) and the correction (R2/R5)(V(a) - V(r5)), each cubic in temperature, plus a supply term. The wake is a dead time followed by the output pole R6 x 5 pF, placed so that VREF enters the 0.5 % band at the wake time measured at the corner. The Semper-bias real-number model document (doc/model.md) gives the equations, every parameter with the block run that gives it, and the bench.
 
-The command bench model runs, at each corner, the core loop with VREF on a bench source at seven temperatures, sb_trim alone at every code and one wake of the whole macro, fits the parameters, runs the model in Icarus over -40 to 85 C at the code that the transistor trim chooses, and compares it with the transistors over the same grid. The largest difference is 0.08, 0.07 and 0.25 mV at tt, ss and ff (table above). The planted fault trim_shunts_crossed crosses the shunt outputs of bits 4 and 2 in the netlist of sb_ctrl: the transistor trim still lands near 600 mV, but the model at that code is 12 steps away, and model_agreement fails by 36.7 to 41.4 mV.
+The command bench model runs, at each corner, the core loop with VREF on a bench source at seven temperatures, sb_trim alone at every code and one wake of the whole macro, fits the parameters, runs the model in Icarus over -40 to 85 C at the code that the transistor trim chooses, and compares it with the transistors over the same grid. The largest difference is 0.08, 0.07 and 0.25 mV at tt, ss and ff (table above). The planted fault trim_shunts_crossed crosses the shunt outputs of bits 4 and 2 in the netlist of sb_ctrl: the transistor trim still lands near 600 mV, but the model at that code is 12 steps away, and model_agreement fails by 36.7 to 41.4 mV in the fault run of the same full run.
 
 ## 6 Control logic
 
@@ -127,7 +127,7 @@ sb_ctrl is combinational (pd = PD, pdb = ~PD, shunt = ~TRIM). The logic bench (b
 | one trim insertion, nearest code to 600 mV | 598 to 602 mV |
 | pd, pdb and shunt | equal to the function of sb_ctrl at every step |
 
-The reset test in the same bench starts with PD high and TRIM, the supply and the temperature unknown, sets them one at a time, and counts every X or Z bit on pd, pdb and shunt and every VREF that is not a finite number. pd and pdb are checked before TRIM is set, because power-down must not wait for the trim. The planted fault shunt_polarity (shunt = TRIM) gives 428 failed checks.
+The reset test in the same bench starts with PD high and TRIM, the supply and the temperature unknown, sets them one at a time, and counts every X or Z bit on pd, pdb and shunt and every VREF that is not a finite number. pd and pdb are checked before TRIM is set, because power-down must not wait for the trim. The planted fault shunt_polarity (shunt = TRIM) gives 428 failed checks in the fault run of the full run of section 1.
 
 The flow bench (benches/flow/run.py) takes rtl/sb_ctrl.sv through the stock OpenROAD flow for ihp-sg13g2 in $FLOW_HOME, in the run folder, with the settings below.
 
@@ -141,7 +141,7 @@ The flow bench (benches/flow/run.py) takes rtl/sb_ctrl.sv through the stock Open
 | die | 100 x 100 um, for the platform's power grid |
 | kit settings | tracks 0.48 / 0.42 um on Metal1 to Metal5, layer adjustment 0.3, filler cells without decap, HOLD_SLACK_MARGIN 0.1 ns |
 
-The routed block has no routing DRC and no antenna violation, and its worst slack is 0.833 ns at slow and 0.641 ns at fast (both hold; setup has 1.258 ns at slow), from the flow's final database with its own parasitics. The flow's KLayout deck also marks 13 density rules (Activ, GatPoly and Metal1 to Metal5 density and fill), which are chip-wide rules that a block of seven cells cannot meet with its own fill. They are printed as flow.density_markers, kept out of flow.violations, and listed in signoff/pending (flow density rules note).
+In the full run of section 1 the routed block has no routing DRC and no antenna violation, and its worst slack is 0.833 ns at slow and 0.641 ns at fast (both hold; setup has 1.258 ns at slow), from the flow's final database with its own parasitics. The flow's KLayout deck also marks 13 density rules (Activ, GatPoly and Metal1 to Metal5 density and fill), which are chip-wide rules that a block of seven cells cannot meet with its own fill. They are printed as flow.density_markers, kept out of flow.violations, and listed in signoff/pending (flow density rules note).
 
 ## 7 Use
 
