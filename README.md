@@ -165,7 +165,7 @@ The tests and the sign-off, as CI runs them:
 
 `make crossings` runs the wake, loop, psrr, startup and trim benches outside CI at the crossings of process, temperature, supply and passives, and rewrites the figures of doc/crossings.md (about 10 minutes on 8 cores).
 
-One pass of .ci/run on a fresh clone of commit 57c9a97, with an empty HOME, took 939 s on 8 cores, of which the project's own tests took 88 s, the sign-off of the drawn core about 10 s, the rows of the macro 633 s and its three planted faults 192 s. The pass before the model, logic and flow benches, on commit 91c8567, took 631 s.
+One pass of .ci/run on a fresh clone of commit 6b8a429, with an empty HOME, took 904 s on 8 cores, of which the project's own tests took 70 s and the planted faults of the macro 202 s. An earlier pass on 57c9a97, with the same benches, took 939 s, and the pass before the model, logic and flow benches, on commit 91c8567, took 631 s.
 
 ## 8 Documents
 
