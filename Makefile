@@ -115,7 +115,10 @@ CROSSING_POINTS    := m40c_1v08 m40c_1v32 85c_1v08 85c_1v32
 CROSSINGS          := $(foreach p,$(CROSSING_PROCESSES),$(foreach c,$(CROSSING_POINTS),$(p)_$(c)_typ)) \
                       $(foreach c,$(CROSSING_POINTS),ss_$(c)_bcs ff_$(c)_wcs)
 CROSSING_BENCHES   := wake loop psrr startup
-CROSSING_TRIM      := ss_m40c_1v08_bcs,ff_85c_1v32_wcs
+# The trim bench runs at 27 C and 1.2 V, so only the process and passives of
+# these corners act: tt, the four MOS corners with typical passives, and ss
+# and ff with both passive corners.
+CROSSING_TRIM      := tt_27c_1v20,ss_m40c_1v08_typ,sf_m40c_1v08_typ,fs_m40c_1v08_typ,ff_m40c_1v08_typ,ss_m40c_1v08,ss_m40c_1v08_bcs,ff_85c_1v32,ff_85c_1v32_wcs
 comma              := ,
 empty              :=
 space              := $(empty) $(empty)

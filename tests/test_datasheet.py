@@ -165,8 +165,8 @@ def test_psrr_known_answer():
 
 def test_psrr_swapped_points_fail(tmp_path):
     folder = copy_case(tmp_path, "psrr")
-    rewrite(folder / "run.log", "db_10k              =  4.000000e+01", "db_10k              =  3.000000e+01")
-    rewrite(folder / "run.log", "db_1m               =  3.000000e+01", "db_1m               =  4.000000e+01")
+    rewrite(folder / "command.log", "db_10k = 40", "db_10k = 30")
+    rewrite(folder / "command.log", "db_1m = 30", "db_1m = 40")
     with pytest.raises(DatasheetError, match="db_10k"):
         datasheet.read_psrr(folder)
 

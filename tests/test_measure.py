@@ -144,6 +144,50 @@ def test_window_tolerates_rounded_record_end():
 
 
 # ------------------------------------------------------------------------------
+# lowest_in_band
+# ------------------------------------------------------------------------------
+
+def dip_curve(dip_hz=178e3):
+    frequency = np.logspace(2, 7, 101)
+    rejection = 40 - 25 * np.exp(-np.log10(frequency / dip_hz) ** 2 / 0.02)
+    return frequency, rejection
+
+
+def test_lowest_in_band_finds_the_dip():
+    frequency, rejection = dip_curve()
+    at, db = measure.lowest_in_band(frequency, rejection, 10e3, 1e6)
+    assert at == pytest.approx(178e3, rel=0.07)
+    assert db == pytest.approx(15, abs=0.2)
+
+
+def test_lowest_in_band_ignores_points_outside():
+    frequency, rejection = dip_curve(dip_hz=5e6)
+    at, db = measure.lowest_in_band(frequency, rejection, 10e3, 1e6)
+    assert at == pytest.approx(1e6)
+    assert db > 30
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_in_band_takes_the_lower_of_two(order):
+    frequency = np.array([1e4, 2e4, 1e5, 5e5, 1e6])
+    rejection = np.array([40, 20, 40, 25, 40])[::order].astype(float)
+    at, db = measure.lowest_in_band(frequency, rejection, 1e4, 1e6)
+    assert db == 20
+    assert at == (2e4 if order == 1 else 5e5)
+
+
+@pytest.mark.parametrize("frequency, rejection", [
+    (np.array([]), np.array([])),
+    (np.array([1e4, 1e5, 1e6]), np.array([30.0, np.nan, 30.0])),
+    (np.array([1e6, 1e5, 1e4]), np.array([30.0, 20.0, 30.0])),
+    (np.array([1e2, 1e3]), np.array([30.0, 30.0])),
+])
+def test_lowest_in_band_refuses(frequency, rejection):
+    with pytest.raises(MeasureError):
+        measure.lowest_in_band(frequency, rejection, 10e3, 1e6)
+
+
+# ------------------------------------------------------------------------------
 # first_crossing and value_at
 # ------------------------------------------------------------------------------
 

@@ -511,7 +511,7 @@ def read_psrr(folder):
     frequency, rejection = curve["frequency"], curve["rejection"]
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise DatasheetError(f"{folder}/psrr.txt: the frequencies do not rise from above zero")
-    printed = values_in(folder / "run.log", list(PSRR_POINTS))
+    printed = values_in(folder / "command.log", list(PSRR_POINTS))
     for name, at in PSRR_POINTS.items():
         if not frequency[0] <= at <= frequency[-1]:
             raise DatasheetError(f"{folder}/psrr.txt does not reach {at:g} Hz")

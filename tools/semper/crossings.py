@@ -22,7 +22,7 @@ FIGURES = {
     "wake":    ["pd_us", "ramp_us", "inject_fires_pd", "inject_fires_ramp", "inject_na",
                 "release_share", "idd_pd_na", "final_error_pct"],
     "loop":    ["pm_deg", "ugf_khz", "vref_op_mv"],
-    "psrr":    ["db_10k", "db_1m", "vref_op_mv"],
+    "psrr":    ["db_10k", "db_1m", "db_min", "f_min_khz", "vref_op_mv"],
     "startup": ["started", "gate_ratio", "start_us"],
     "trim":    ["vref_untrimmed_mv", "vref_trimmed_mv", "code"],
 }

@@ -93,6 +93,17 @@ def corner_vdd():
     return volts
 
 
+def corner_temp():
+    word = _required("SIGNOFF_TEMP")
+    try:
+        temp = float(word)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP = {word!r} is not a number") from None
+    if not -60 <= temp <= 150:
+        raise BenchError(f"SIGNOFF_TEMP = {temp:g} C is outside any corner of this macro")
+    return temp
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -121,10 +132,11 @@ MACRO_LINES = ["xdut     vdd  0  pd  trim4  trim3  trim2  trim1  trim0  vref  se
                "cload    vref      0     5p"]
 
 
-def circuit(setup, title, supply, pd_input, trim_inputs, supply_input="dc {supply}", device=MACRO_LINES):
+def circuit(setup, title, supply, pd_input, trim_inputs, supply_input="dc {supply}", device=MACRO_LINES,
+            temp=TRIM_TEMP_C):
     # PD and TRIM reach the macro through kit inverters, so each source carries
     # the complement of its pin. The inverters sit on their own rail, as in the
-    # wake deck.
+    # wake deck. A temp of None keeps the corner's, which the header sets.
     lines = [f"* {title}",
              f'.include "{setup.header}"',
              f'.include "{setup.netlist}"',
@@ -132,7 +144,7 @@ def circuit(setup, title, supply, pd_input, trim_inputs, supply_input="dc {suppl
              f'.include "{setup.root / TOP_CELL}"',
              "",
              f".param supply={supply:.6g}",
-             f".temp {TRIM_TEMP_C:g}",
+             *([f".temp {temp:g}"] if temp is not None else []),
              f"vsup     vsrc      0     {supply_input}",
              "rsup     vsrc      vdd   10",
              f"vdrv     vdrv      0     {supply_input}",

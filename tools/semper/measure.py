@@ -94,6 +94,14 @@ def window_mean(time, value, t_start, t_stop):
     return float(area / (t_stop - t_start))
 
 
+def lowest_in_band(frequency, value, f_start, f_stop):
+    # A swept curve is a record over frequency; the lowest point inside the
+    # band is returned with its frequency.
+    frequency, value = window(frequency, value, f_start, f_stop)
+    index = int(np.argmin(value))
+    return float(frequency[index]), float(value[index])
+
+
 def settle_time(time, value, t_event, final, band):
     time, value = _record(time, value)
     _finite(t_event, final, band)
