@@ -19,7 +19,7 @@ The macro is made of six blocks, each a SPICE subcircuit. The core (sb_core) is 
 
 ![Block diagram](datasheet_blocks.png)
 
-The OTA holds nodes a and b of the core equal through the mirror gate vg. The start-up senses the mirror current, injects into the OTA tail and node b until the core runs, and holds the power-down switches. sb_ctrl buffers PD and drives the trim shunts from kit standard cells.
+The OTA holds nodes a and b of the core equal through the mirror gate vg. The start-up senses the current of M2 through a copy on its drain node b, injects into the OTA tail and node b until the pair conducts, and holds the power-down switches. sb_ctrl buffers PD and drives the trim shunts from kit standard cells.
 
 ## 3 Pins
 
@@ -39,7 +39,7 @@ The macro's pins are listed below. The logic inputs are CMOS levels on the VDD r
 
 With PD high, the pMOS gates are tied to VDD, the gates of the core, the replicas and the translinear loop are tied to VSS, the injector and its leaker are switched off, and VREF is tied to VSS. Every current then stops, and only leakage remains.
 
-When PD falls, or when the supply ramps up with PD low, the start-up injector drives the OTA tail and node b until the pair conducts, and releases once the mirror current reaches its share of the settled branch current. The injector fires once in a normal wake. VREF must then lie within 0.5 % of its final value within 25 us, both after PD falls and after a 1 us supply ramp from zero. The wake bench runs at code 31, where R6 and so the output time constant are largest, which bounds every other code.
+When PD falls, or when the supply ramps up with PD low, the start-up injector drives the OTA tail and node b until the pair conducts, and releases once the sensed current of M2 reaches its share of the settled current, so a state with the mirror running and the pair off cannot release it. The injector fires once in a normal wake. VREF must then lie within 0.5 % of its final value within 25 us, both after PD falls and after a 1 us supply ramp from zero. The wake bench runs at code 31, where R6 and so the output time constant are largest, which bounds every other code.
 
 ![Wake](datasheet_wake.png)
 
