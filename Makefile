@@ -18,7 +18,7 @@ CORNER   ?= tt_27c_1v20
 CONFIGS  := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 CORES    := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: check test rtl layout plots signoff wake nodeset crossings datasheet noise clean
+.PHONY: check test rtl layout plots signoff wake nodeset crossings crossings-trim datasheet noise clean
 
 # ------------------------------------------------------------------------------
 # Full check
@@ -133,6 +133,13 @@ crossings: layout
 	signoff sim -j 2 --samples 0 crossings/crossings.toml trim --corner $(CROSSING_TRIM) \
 	    > $(BUILD)/logs/crossings_trim.log 2>&1 || true
 	python3 tools/semper/crossings.py doc/crossings.md $(BUILD)/logs $(CROSSING_BENCHES) trim
+
+# The trim table alone, about two minutes; the other tables stay as they are.
+crossings-trim: layout
+	mkdir -p $(BUILD)/logs
+	signoff sim -j 2 --samples 0 crossings/crossings.toml trim --corner $(CROSSING_TRIM) \
+	    > $(BUILD)/logs/crossings_trim.log 2>&1 || true
+	python3 tools/semper/crossings.py --keep doc/crossings.md $(BUILD)/logs trim
 
 # ------------------------------------------------------------------------------
 # Datasheet

@@ -57,6 +57,25 @@ def test_document_keeps_the_verdicts(tmp_path):
     assert "vdd=1.32" not in text.split("```")[0]
 
 
+def test_keep_replaces_only_the_benches_named(tmp_path):
+    out = tmp_path / "crossings.md"
+    out.write_text("# Crossings\n\n<!-- runs -->\n")
+    assert run_script(out, CASES, "wake", "trim").returncode == 0
+    wake_section = crossings.sections(out.read_text())["wake"]
+    logs = tmp_path / "logs"
+    logs.mkdir()
+    trim_log = (CASES / "crossings_trim.log").read_text().replace("604.71", "601.00")
+    (logs / "crossings_trim.log").write_text(trim_log)
+    done = run_script("--keep", out, logs, "trim")
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert text.startswith("# Crossings\n\n<!-- runs -->\n")
+    assert crossings.sections(text)["wake"] == wake_section
+    assert "| tt_27c_1v20 | 601.00 | 600.12 | 15 |" in text
+    assert "604.71" not in text
+    assert text.index("### wake") < text.index("### trim")
+
+
 # ------------------------------------------------------------------------------
 # Refusals
 # ------------------------------------------------------------------------------
@@ -95,3 +114,14 @@ def test_output_without_marker_fails(tmp_path):
     out = tmp_path / "crossings.md"
     out.write_text("# Crossings\n")
     assert run_script(out, CASES, "wake").returncode != 0
+
+
+def test_keep_without_the_section_fails(tmp_path):
+    out = tmp_path / "crossings.md"
+    out.write_text("<!-- runs -->\n")
+    assert run_script(out, CASES, "wake").returncode == 0
+    before = out.read_text()
+    done = run_script("--keep", out, CASES, "trim")
+    assert done.returncode != 0
+    assert "no section for trim" in done.stderr
+    assert out.read_text() == before

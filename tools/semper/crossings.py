@@ -2,13 +2,15 @@
 # ==============================================================================
 # crossings.py  Table of the crossing runs for doc/crossings.md
 # ==============================================================================
-# usage: python3 tools/semper/crossings.py OUTPUT LOGS BENCH...
+# usage: python3 tools/semper/crossings.py [--keep] OUTPUT LOGS BENCH...
 #
 # LOGS holds crossings_BENCH.log, the output of `signoff sim` for each bench
 # over the crossings. Each corner's figures, or the error that voided its run,
 # are set out with one line for each corner, and signoff's own verdict on
 # every row follows, so nothing is judged here. Runs at a row's `at` point
-# (CORNER vdd=1.32) repeat a corner of the list and are left out.
+# (CORNER vdd=1.32) repeat a corner of the list and are left out. With --keep
+# only the sections of the benches named are rewritten, and the others stay
+# as the last run left them.
 
 import re
 import sys
@@ -78,6 +80,18 @@ def bench_table(bench, runs):
     return lines, errors
 
 
+def sections(text):
+    found, name = {}, None
+    for line in text.splitlines():
+        heading = re.match(r"### (\w+)$", line)
+        if heading:
+            name = heading[1]
+            found[name] = []
+        if name is not None:
+            found[name].append(line)
+    return {name: "\n".join(lines).rstrip("\n") + "\n" for name, lines in found.items()}
+
+
 def document(logs, benches):
     out = []
     for bench in benches:
@@ -96,15 +110,27 @@ def document(logs, benches):
 
 
 def main(argv):
+    keep = "--keep" in argv[1:2]
+    argv = [argv[0]] + argv[1 + keep:]
     if len(argv) < 4:
-        raise TableError("usage: crossings.py OUTPUT LOGS BENCH...")
+        raise TableError("usage: crossings.py [--keep] OUTPUT LOGS BENCH...")
     output, logs, benches = argv[1], argv[2], argv[3:]
-    text = document(logs, benches)
     path = Path(output)
     old = path.read_text() if path.is_file() else ""
     if MARKER not in old:
         raise TableError(f"{output} holds no '{MARKER}' marker to write after")
-    path.write_text(old.split(MARKER)[0] + MARKER + "\n\n" + text)
+    head, runs = old.split(MARKER, 1)
+    if keep:
+        table = sections(runs)
+        new = sections(document(logs, benches))
+        missing = [bench for bench in benches if bench not in table]
+        if missing:
+            raise TableError(f"{output} holds no section for {', '.join(missing)} to replace")
+        table.update(new)
+        text = "\n".join(table.values())
+    else:
+        text = document(logs, benches)
+    path.write_text(head + MARKER + "\n\n" + text)
 
 
 if __name__ == "__main__":
