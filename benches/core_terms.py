@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from semper import harness, measure, ngspice  # noqa: E402
+from semper import harness, measure, ngspice, settle  # noqa: E402
 
 TEMPS_C   = (-40.0, 27.0, 85.0)
 SUFFIXES  = ("m40", "27", "85")
@@ -34,8 +34,8 @@ RESISTORS = {"r1": "xmir.xr1", "r2": "xmir.xr2", "r4": "xmir.xr4"}
 
 # Devices by role, with the kit device that names the model inside the
 # wrapper. M1 is given by one of its eight units. I6 is taken at its source
-# xmp6, because R4 and the lift carry part of it past M6, and I2 is the
-# current into M2 and its lift.
+# xmp6, and I2 is the current of M2 (the shift current passes beside M2:
+# its source feeds b and its sink takes it from g2).
 DEVICES   = {"m2":       ("xcore.xm2",  "lv_nmos"),
              "m1":       ("xcore.xm1a", "lv_nmos"),
              "m6":       ("xcore.xm6",  "lv_nmos"),
@@ -43,7 +43,7 @@ DEVICES   = {"m2":       ("xcore.xm2",  "lv_nmos"),
              "follower": ("xcore.xmf",  "hv_nmos"),
              "floating": ("xcore.xm3",  "hv_nmos"),
              "output":   ("xcore.xm4",  "hv_nmos"),
-             "sink2":    ("xcore.xml2", "hv_nmos"),
+             "sink2":    ("xcore.xmk2", "hv_nmos"),
              "source6":  ("xcore.xmp6", "lv_pmos")}
 NMOS_ROLES = [role for role, (_, device) in DEVICES.items() if device.endswith("nmos")]
 PARAMETERS = ("ids", "gm", "gmb", "vds", "weff", "leff")
@@ -97,6 +97,38 @@ def deck(setup, supply):
 
 
 # ------------------------------------------------------------------------------
+# Offset gain
+# ------------------------------------------------------------------------------
+# dVREF/dVos is VREF in mV per mV in series with the OTA input, at code 16 and
+# the corner's own temperature and supply. A threshold step of the input
+# device on a is a step of its gate voltage, so its delvto is stepped by
+# +-1 mV. Each operating point is solved from the state of a wake of the
+# deck's own, because hints made for another core can land Newton elsewhere.
+OTA_INPUT  = f"@n.{MACRO}.xota.xmia.nsg13_lv_pmos"
+VOS_STEP_V = 1e-3
+STEPS      = (("up", VOS_STEP_V), ("down", -VOS_STEP_V), ("again", 0.0))
+
+
+def gain_analysis():
+    lines = []
+    for name, step in STEPS:
+        lines += [f"alter {OTA_INPUT}[delvto] = {step:.6e}", "op", f"let vref_{name} = v(vref)",
+                  f"print vref_{name}"]
+    return lines
+
+
+def offset_gain(setup):
+    names = [f"vref_{name}" for name, _ in STEPS]
+    values = settle.solve(setup, "offset gain, code 16", harness.MACRO_LINES, gain_analysis(), names)
+    vref_0 = values["vref_op_mv"] * 1e-3
+    if abs(values["vref_again"] - vref_0) > 1e-6:
+        raise harness.BenchError("VREF did not return to its value after the offset steps")
+    return {"vref_op_mv": values["vref_op_mv"],
+            "op_error_pct": values["op_error_pct"],
+            "gain_dvref_dvos": abs(values["vref_up"] - values["vref_down"]) / (2 * VOS_STEP_V)}
+
+
+# ------------------------------------------------------------------------------
 # Terms
 # ------------------------------------------------------------------------------
 
@@ -125,7 +157,7 @@ def point(values, temp, suffix):
     term["product"] = measure.translinear_product(ids["in"], ids["floating"], ids["follower"], ids["output"])
     ratio = {role: get[f"{role}_weff"] / get[f"{role}_leff"] for role in DEVICES}
     term["product_design"] = ratio["in"] * ratio["floating"] / (ratio["follower"] * ratio["output"])
-    term["i6_i2"] = ids["source6"] / (ids["m2"] + ids["sink2"])
+    term["i6_i2"] = ids["source6"] / ids["m2"]
     term["m1_vds_vt"] = get["m1_vds"] / measure.thermal_voltage(temp)
     for role in NMOS_ROLES:
         term[f"ic_{role}"] = measure.inversion_coefficient(ids[role], get[f"{role}_gm"], get[f"{role}_gmb"], temp)
@@ -135,6 +167,7 @@ def point(values, temp, suffix):
 def figures():
     setup = harness.setup_from_environment()
     supply = harness.corner_vdd()
+    found = offset_gain(setup)
     text = ngspice.run(deck(setup, supply), setup.folder, "core_terms", TIMEOUT_S)
     harness._temperatures(text, TEMPS_C)
     names = [name for suffix in SUFFIXES for name in names_at(suffix)]
@@ -143,7 +176,7 @@ def figures():
     series = {key: np.array([term[key] for term in terms]) for key in terms[0]}
     temps = np.array(TEMPS_C)
 
-    found = {f"vref_{suffix}_mv": 1e3 * value for suffix, value in zip(SUFFIXES, series["vref"])}
+    found |= {f"vref_{suffix}_mv": 1e3 * value for suffix, value in zip(SUFFIXES, series["vref"])}
     found["vref_slope_cold_mv_k"] = 1e3 * measure.chord_slope(temps[:2], series["vref"][:2])
     found["vref_slope_hot_mv_k"] = 1e3 * measure.chord_slope(temps[1:], series["vref"][1:])
     found["vref_bow_mv"] = 1e3 * measure.bow(temps, series["vref"])

@@ -11,11 +11,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from semper import harness, mismatch, ngspice  # noqa: E402
+from semper import harness, mismatch, ngspice, settle  # noqa: E402
 
 MODELS    = "ihp-sg13g2/libs.tech/ngspice/models"
 KIT_FILES = {"sg13g2_lv": "sg13g2_moslv_mismatch.lib", "sg13g2_hv": "sg13g2_moshv_mismatch.lib"}
-NODESET   = "benches/nodeset.inc"
 TOP       = "semper_bias_open"
 PREFIX    = "xdut.xopen"
 
@@ -35,6 +34,9 @@ GROUPS = [
     ("mirror_ab",   r"\.xmir\.xmp[ab]$"),
     ("mirror_out",  r"\.xmir\.xm"),
     ("pair",        r"\.xcore\.xm(1[a-z]*|2)$"),
+    ("shift_sink",  r"\.xcore\.xmk[0-9m]$"),
+    ("shift_source", r"\.xcore\.xms[0-9m]$"),
+    ("shift_res",   r"\.xcore\.xrl[0-9]$"),
     ("replica_tl",  r"\.xcore\."),
     ("r_core",      r"\.xmir\.xr"),
     ("r6",          r"\.xtrim\.xr"),
@@ -47,19 +49,24 @@ GROUPS = [
 # Decks
 # ------------------------------------------------------------------------------
 
-def base_deck(setup, title):
+# The steps are solved from the state of a wake of the bench's own, which
+# runs at the corner's supply and temperature, so the corner must be the
+# trim point.
+def base_deck(setup, title, state):
     levels = {bit: f"dc {level:.6g}" for bit, level in
               harness.code_levels(harness.MIDDLE_CODE, harness.TRIM_SUPPLY_V).items()}
     lines = harness.circuit(setup, title, harness.TRIM_SUPPLY_V, f"dc {harness.TRIM_SUPPLY_V:.6g}", levels)
-    # The hints are written for {vdd}; the pd input sits at the supply, so
-    # the inverter drives PD low.
-    lines += [f".param vdd={harness.TRIM_SUPPLY_V:.6g}",
-              f'.include "{setup.root / NODESET}"']
-    return lines
+    return lines + state.nodesets
 
 
-def geometry(setup, parts):
-    lines = base_deck(setup, "semper_bias mismatch terms, geometry")
+def trim_point_state(setup):
+    if harness.corner_vdd() != harness.TRIM_SUPPLY_V or harness.corner_temp() != harness.TRIM_TEMP_C:
+        raise harness.BenchError("mismatch_terms runs at a corner of 27 C and 1.2 V only")
+    return settle.wake(setup, "semper_bias mismatch terms", harness.MACRO_LINES)
+
+
+def geometry(setup, parts, state):
+    lines = base_deck(setup, "semper_bias mismatch terms, geometry", state)
     lines += [".control", "op", "let vref_op = v(vref)", "print vref_op"]
     for index, device in enumerate(parts):
         if device.model in mismatch.MOS_MODELS:
@@ -102,8 +109,8 @@ def steps(index, device, sigmas, sizes):
     return lines, names
 
 
-def perturb(setup, parts, sigmas, sizes):
-    lines = base_deck(setup, "semper_bias mismatch terms, perturbations")
+def perturb(setup, parts, sigmas, sizes, state):
+    lines = base_deck(setup, "semper_bias mismatch terms, perturbations", state)
     lines += [".control", "op", "let vref_base = v(vref)", "print vref_base"]
     names = {}
     for index, device in enumerate(parts):
@@ -135,13 +142,17 @@ def figures():
              if device.path.split(".")[2] not in SKIPPED]
     kit = kit_mismatch()
 
-    sizes = geometry(setup, parts)
+    state = trim_point_state(setup)
+    sizes = geometry(setup, parts, state)
     if not VREF_WINDOW_V[0] <= sizes["vref_op"] <= VREF_WINDOW_V[1]:
         raise harness.BenchError(f"the operating point has VREF = {sizes['vref_op'] * 1e3:.1f} mV, not the running state")
+    if abs(sizes["vref_op"] / state.vref_v - 1) > settle.VREF_FRACTION:
+        raise harness.BenchError(f"the operating point has VREF = {sizes['vref_op'] * 1e3:.2f} mV against "
+                                 f"{state.vref_v * 1e3:.2f} mV settled, so it is another state")
     sigmas = {index: mismatch.mos_sigmas(kit[device.model], sizes[f"w{index}"], sizes[f"l{index}"])
               for index, device in enumerate(parts) if device.model in mismatch.MOS_MODELS}
 
-    values, names = perturb(setup, parts, sigmas, sizes)
+    values, names = perturb(setup, parts, sigmas, sizes, state)
     base = values["vref_base"]
     if abs(values["vref_again"] - base) > 1e-6:
         raise harness.BenchError("VREF did not return to its value after the perturbations")

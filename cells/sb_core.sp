@@ -11,97 +11,83 @@
 * above its gate by Rl and a PTAT sink, and the pair's sources, R2 and R3 return
 * to s. Every core current depends only on voltages above s, and s sits on Rs
 * at about 0.1 V to give the sinks their headroom.
-xm2    b   g2  s   VSS sg13_lv_nmos w=4.2u l=3u      $ centre unit, 12.6 um2 each
-xm1a   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u      $ eight units around M2
-xm1b   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
-xm1c   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
-xm1d   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
-xm1e   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
-xm1f   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
-xm1g   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
-xm1h   d1  g1  s   VSS sg13_lv_nmos w=4.2u l=3u
+xm2    b   g2  s   VSS sg13_lv_nmos w=12.6u l=3u      $ centre unit, 12.6 um2 each
+xm1a   d1  g1  s   VSS sg13_lv_nmos w=12.6u l=3u      $ eight units around M2
+xm1b   d1  g1  s   VSS sg13_lv_nmos w=12.6u l=3u
+xm1c   d1  g1  s   VSS sg13_lv_nmos w=12.6u l=3u
+xm1d   d1  g1  s   VSS sg13_lv_nmos w=12.6u l=3u
+xm1e   d1  g1  s   VSS sg13_lv_nmos w=12.6u l=3u
+xm1f   d1  g1  s   VSS sg13_lv_nmos w=12.6u l=3u
+xm1g   d1  g1  s   VSS sg13_lv_nmos w=12.6u l=3u
+xm1h   d1  g1  s   VSS sg13_lv_nmos w=12.6u l=3u
 
 * dummy ring
 * The 3 x 3 of the pair, the replicas M6 and M7 in M2's row and the PTAT copy
 * MNP sit in a 5 x 7 array whose outer ring and spare places are dummies.
-xmd1    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd2    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd3    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd4    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd5    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd6    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd7    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd8    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd9    VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd10   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd11   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd12   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd13   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd14   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd15   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd16   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd17   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd18   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd19   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd20   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd21   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd22   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
-xmd23   VSS VSS VSS VSS sg13_lv_nmos w=4.2u l=3u
+xmd1    VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd2    VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd3    VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd4    VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd5    VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd6    VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd7    VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd8    VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd9    VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd10   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd11   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd12   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd13   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd14   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd15   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd16   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd17   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd18   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd19   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd20   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd21   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd22   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
+xmd23   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
 
-* drain lifts
-* Every rhigh here is drawn bent, as n segments of l with b = n - 1 bends. The
-* kit's model takes leff = (b + 1) l + b (2 weff / 1.85 + 0.18u), and each l
-* keeps leff at the length given in the comment (688 um is 16 x 41.86u plus
-* 15 bends of 1.218 um).
-* Rl times I_L lifts each drain about 85 mV above its gate at 27 C, rising in
-* proportion to T. The lift current leaves the core through the sinks, so M1
-* and M2 still carry equal currents.
-xrl1   d1  g1  VSS rhigh w=1u l=41.86u b=15        $ about 0.8 MOhm, 688 um long
-xrl2   b   g2  VSS rhigh w=1u l=41.86u b=15
-xrs    s   VSS VSS rhigh w=2u l=27.025u b=3        $ Rs, about 70 kOhm, 115 um
+* drain shifts
+* Each pair device and replica has its drain held above its gate by Rl times
+* a shift current I_sh, a copy of the leg current from vg. A pMOS source puts
+* I_sh into the drain node and an hv sink takes it from the gate node, so
+* neither R1 nor the PTAT copy carries it. An error of one sink is taken up by
+* the pair device beside it, so it reaches the pair as (Rl - 1/gm) times the
+* current error and not Rl times it.
+xrl1   d1  g1  VSS rhigh w=1u l=41.86u b=7
+xrl2   b   g2  VSS rhigh w=1u l=41.86u b=7
+xrs    s   VSS VSS rhigh w=2u l=17.25u b=3
 
 * ------------------------------------------------------------------------------
 * Replicas into R4 and R5
 * ------------------------------------------------------------------------------
-* Same unit and lift as M2, so V(r4) equals V(b) when they carry one I_PTAT.
-xm6    r4  g6  s   VSS sg13_lv_nmos w=4.2u l=3u      $ replica of M2, feeds b
-xm7    r5  g7  s   VSS sg13_lv_nmos w=4.2u l=3u      $ replica of M2, feeds a
-xrl6   r4  g6  VSS rhigh w=1u l=41.86u b=15
-xrl7   r5  g7  VSS rhigh w=1u l=41.86u b=15
-xmp6   r4  p4  VDD VDD sg13_lv_pmos w=2u l=8u     $ 1:1 copy of the squarer output
+* Same unit and shift as M2, so V(r4) equals V(b) when they carry one I_PTAT.
+xm6    r4  g6  s   VSS sg13_lv_nmos w=12.6u l=3u
+xm7    r5  g7  s   VSS sg13_lv_nmos w=12.6u l=3u
+xrl6   r4  g6  VSS rhigh w=1u l=41.86u b=5
+xrl7   r5  g7  VSS rhigh w=1u l=41.86u b=5
+xmp6   r4  p4  VDD VDD sg13_lv_pmos w=2u l=8u
 xmp7   r5  p4  VDD VDD sg13_lv_pmos w=2u l=8u
 
 * ------------------------------------------------------------------------------
-* Lift sinks
+* Shift sources and sinks
 * ------------------------------------------------------------------------------
-* One I_PTAT each, long hv devices, so the 75 mV between the gates of M1 and
-* M2 moves their currents little.
-xmpla  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u     $ I_PTAT into the sink master
-xmplb  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
-xmplc  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
-xmpld  nl  pp  VDD VDD sg13_lv_pmos w=1u l=4u
-xmnl   nl  nl  snl VSS sg13_hv_nmos w=8u l=4u     $ sink master
-xml1   g1  nl  sn1 VSS sg13_hv_nmos w=8u l=4u     $ gm/I near 23 /V, 32 um2
-xml2   g2  nl  sn2 VSS sg13_hv_nmos w=8u l=4u
-xml6   g6  nl  sn6 VSS sg13_hv_nmos w=8u l=4u
-xml7   g7  nl  sn7 VSS sg13_hv_nmos w=8u l=4u
-
-* sink source resistors
-* Each sink's current error reaches VREF as an offset of the pair. The 43 mV
-* across each source resistor at 27 C halves a sink's effective gm/I, to about
-* 12 /V. More drop, or sinks in moderate inversion, left too little
-* drain-source at g1 at ff and 85 C (0.13 V here) and the drift turned up
-* there. Raising s instead cost supply rejection at ss and -40 C.
-xrdl   snl VSS VSS rhigh w=1u l=42.32u b=5         $ about 0.36 MOhm, 260 um
-xrd1   sn1 VSS VSS rhigh w=1u l=42.32u b=5
-xrd2   sn2 VSS VSS rhigh w=1u l=42.32u b=5
-xrd6   sn6 VSS VSS rhigh w=1u l=42.32u b=5
-xrd7   sn7 VSS VSS rhigh w=1u l=42.32u b=5
+xms1   d1  vg  VDD VDD sg13_lv_pmos w=2u l=25u
+xms2   b   vg  VDD VDD sg13_lv_pmos w=2u l=25u
+xms6   r4  vg  VDD VDD sg13_lv_pmos w=2u l=25u
+xms7   r5  vg  VDD VDD sg13_lv_pmos w=2u l=25u
+xmsm   nk  vg  VDD VDD sg13_lv_pmos w=2u l=25u
+xmkm   nk  nk  VSS VSS sg13_hv_nmos w=8u l=8u
+xmk1   g1  nk  VSS VSS sg13_hv_nmos w=8u l=8u
+xmk2   g2  nk  VSS VSS sg13_hv_nmos w=8u l=8u
+xmk6   g6  nk  VSS VSS sg13_hv_nmos w=8u l=8u
+xmk7   g7  nk  VSS VSS sg13_hv_nmos w=8u l=8u
 
 * ------------------------------------------------------------------------------
 * PTAT and reference copies
 * ------------------------------------------------------------------------------
-xmnp   np  g2  s   VSS sg13_lv_nmos w=4.2u l=3u     $ I_PTAT copy of M2
+xmnp   np  g2  s   VSS sg13_lv_nmos w=7u l=3u     $ I_PTAT copy of M2
 xmnpc  pp  ref np  VSS sg13_lv_nmos w=2u l=2u     $ holds the copy's drain near V(b)
 * Every PTAT copy is built from one 1u/4u unit, so that its ratio holds over
 * temperature. A 1u/16u device beside the 2u/8u unit drifted by 10 %.
