@@ -43,7 +43,7 @@ DEVICES   = {"m2":       ("xcore.xm2",  "lv_nmos"),
              "follower": ("xcore.xmf",  "hv_nmos"),
              "floating": ("xcore.xm3",  "hv_nmos"),
              "output":   ("xcore.xm4",  "hv_nmos"),
-             "sink2":    ("xcore.xmk2", "hv_nmos"),
+             "sink2":    ("xcore.xmk2", "lv_nmos"),
              "source6":  ("xcore.xmp6", "lv_pmos")}
 NMOS_ROLES = [role for role, (_, device) in DEVICES.items() if device.endswith("nmos")]
 PARAMETERS = ("ids", "gm", "gmb", "vds", "weff", "leff")

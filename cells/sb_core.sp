@@ -6,12 +6,12 @@
 * ------------------------------------------------------------------------------
 * 1:8 pair, common centroid
 * ------------------------------------------------------------------------------
-* One unit is 4.2u/3u, so M2 stays in weak inversion. M1's gate-source voltage is
-* then only 20 to 40 mV at ff and 85 C, so each pair device has its drain lifted
-* above its gate by Rl and a PTAT sink, and the pair's sources, R2 and R3 return
-* to s. Every core current depends only on voltages above s, and s sits on Rs
-* at about 0.1 V to give the sinks their headroom.
-xm2    b   g2  s   VSS sg13_lv_nmos w=12.6u l=3u      $ centre unit, 12.6 um2 each
+* One unit is 12.6u/3u, so M2 stays in weak inversion. M1's gate-source
+* voltage is then only 20 to 40 mV at ff and 85 C, so each pair device has its
+* drain held above its gate by a level shift. The pair's sources, R2 and R3
+* return to s, which sits on Rs at about 0.13 V to give the shift sinks their
+* headroom.
+xm2    b   g2  s   VSS sg13_lv_nmos w=12.6u l=3u      $ centre unit, 37.8 um2 each
 xm1a   d1  g1  s   VSS sg13_lv_nmos w=12.6u l=3u      $ eight units around M2
 xm1b   d1  g1  s   VSS sg13_lv_nmos w=12.6u l=3u
 xm1c   d1  g1  s   VSS sg13_lv_nmos w=12.6u l=3u
@@ -49,12 +49,12 @@ xmd22   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
 xmd23   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
 
 * drain shifts
-* Each pair device and replica has its drain held above its gate by Rl times
-* a shift current I_sh, a copy of the leg current from vg. A pMOS source puts
-* I_sh into the drain node and an hv sink takes it from the gate node, so
-* neither R1 nor the PTAT copy carries it. An error of one sink is taken up by
-* the pair device beside it, so it reaches the pair as (Rl - 1/gm) times the
-* current error and not Rl times it.
+* Each pair device and replica has its drain held above its gate by Rl times a
+* shift current I_sh, about 0.22 of the leg current. A pMOS source puts I_sh
+* into the drain node and a sink takes it from the gate node, so neither R1
+* nor the PTAT copy carries it. A sink's error flows through Rl and reaches the
+* pair as (Rl - 1/gm) times the current error, a source's error only as 1/gm
+* times it, so the sinks are the matched devices that count.
 xrl1   d1  g1  VSS rhigh w=1u l=41.86u b=7
 xrl2   b   g2  VSS rhigh w=1u l=41.86u b=7
 xrs    s   VSS VSS rhigh w=2u l=17.25u b=3
@@ -63,26 +63,31 @@ xrs    s   VSS VSS rhigh w=2u l=17.25u b=3
 * Replicas into R4 and R5
 * ------------------------------------------------------------------------------
 * Same unit and shift as M2, so V(r4) equals V(b) when they carry one I_PTAT.
+* The output copies are 2.47/2 of the squarer's master, which brings I6 to
+* I2 at 27 C.
 xm6    r4  g6  s   VSS sg13_lv_nmos w=12.6u l=3u
 xm7    r5  g7  s   VSS sg13_lv_nmos w=12.6u l=3u
-xrl6   r4  g6  VSS rhigh w=1u l=41.86u b=5
-xrl7   r5  g7  VSS rhigh w=1u l=41.86u b=5
-xmp6   r4  p4  VDD VDD sg13_lv_pmos w=2u l=8u
-xmp7   r5  p4  VDD VDD sg13_lv_pmos w=2u l=8u
+xrl6   r4  g6  VSS rhigh w=1u l=41.86u b=7
+xrl7   r5  g7  VSS rhigh w=1u l=41.86u b=7
+xmp6   r4  p4  VDD VDD sg13_lv_pmos w=2.47u l=8u
+xmp7   r5  p4  VDD VDD sg13_lv_pmos w=2.47u l=8u
 
 * ------------------------------------------------------------------------------
 * Shift sources and sinks
 * ------------------------------------------------------------------------------
+* The sinks are thin-oxide nMOS at an inversion coefficient near 2, whose
+* current error per unit area is about a third of the hv devices' at the same
+* headroom. At ff and 85 C g1 still leaves them about 10 mV above saturation.
 xms1   d1  vg  VDD VDD sg13_lv_pmos w=2u l=25u
 xms2   b   vg  VDD VDD sg13_lv_pmos w=2u l=25u
 xms6   r4  vg  VDD VDD sg13_lv_pmos w=2u l=25u
 xms7   r5  vg  VDD VDD sg13_lv_pmos w=2u l=25u
 xmsm   nk  vg  VDD VDD sg13_lv_pmos w=2u l=25u
-xmkm   nk  nk  VSS VSS sg13_hv_nmos w=8u l=8u
-xmk1   g1  nk  VSS VSS sg13_hv_nmos w=8u l=8u
-xmk2   g2  nk  VSS VSS sg13_hv_nmos w=8u l=8u
-xmk6   g6  nk  VSS VSS sg13_hv_nmos w=8u l=8u
-xmk7   g7  nk  VSS VSS sg13_hv_nmos w=8u l=8u
+xmkm   nk  nk  VSS VSS sg13_lv_nmos w=4u l=20u
+xmk1   g1  nk  VSS VSS sg13_lv_nmos w=4u l=20u
+xmk2   g2  nk  VSS VSS sg13_lv_nmos w=4u l=20u
+xmk6   g6  nk  VSS VSS sg13_lv_nmos w=4u l=20u
+xmk7   g7  nk  VSS VSS sg13_lv_nmos w=4u l=20u
 
 * ------------------------------------------------------------------------------
 * PTAT and reference copies

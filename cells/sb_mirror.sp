@@ -26,14 +26,14 @@ xmpo4  out  vg  VDD VDD sg13_lv_pmos w=3.77u l=10u
 * ------------------------------------------------------------------------------
 * Core resistors
 * ------------------------------------------------------------------------------
-* All rhigh, 2 um wide, so ratios hold over process and temperature. Lengths
-* are whole multiples of one 46 um unit (about 31 kOhm), R4 and R5 of a 138 um
-* unit. Each resistor is one device here and is folded from those units in the
-* layout.
-xr1    a    d1   VSS rhigh w=2u l=246u            $ R1, 9 units, 270 kOhm
-xr2    a    s    VSS rhigh w=2u l=845u            $ R2, 13 units, 400 kOhm
-xr3    b    s    VSS rhigh w=2u l=845u            $ R3 = R2
-xr4    r4   b    VSS rhigh w=2u l=845u           $ R4, 11 long units, 1.04 MOhm
-xr5    r5   a    VSS rhigh w=2u l=845u           $ R5 = R4
+* All rhigh, 2 um wide, so ratios hold over process and temperature. Each
+* resistor is one device here and is folded from equal units in the layout.
+* R4 = R5 = 2 R2 keeps the offset across R5 small; its correction still
+* cancels the bow of the PTAT term.
+xr1    a    d1   VSS rhigh w=2u l=245.3u           $ R1, about 170 kOhm
+xr2    a    s    VSS rhigh w=2u l=800.8u           $ R2, about 550 kOhm
+xr3    b    s    VSS rhigh w=2u l=800.8u           $ R3 = R2
+xr4    r4   b    VSS rhigh w=2u l=1601.6u          $ R4 = 2 R2
+xr5    r5   a    VSS rhigh w=2u l=1601.6u          $ R5 = R4
 
 .ends sb_mirror
