@@ -108,24 +108,56 @@ OTA_INPUT  = f"@n.{MACRO}.xota.xmia.nsg13_lv_pmos"
 VOS_STEP_V = 1e-3
 STEPS      = (("up", VOS_STEP_V), ("down", -VOS_STEP_V), ("again", 0.0))
 
+# parts of the gain
+# The leg current times R2 is (a - s) + (R2/R1)(a - d1) + (R2/R5)(a - r5), so
+# the step of each term, scaled by VREF over that sum, is its part of the
+# gain. The CTAT part is split once more at M2's gate, into the shift
+# (b - g2), M2's gate-source voltage with its body effect (g2 - s) and the
+# offset itself (a - b).
+GAIN_NODES     = {"a": f"{MACRO}.a", "b": f"{MACRO}.b", "d1": f"{MACRO}.d1", "s": f"{MACRO}.s",
+                  "r5": f"{MACRO}.r5", "g2": f"{MACRO}.xcore.g2"}
+GAIN_RESISTORS = {"r1": "xmir.xr1", "r2": "xmir.xr2", "r5": "xmir.xr5"}
+
 
 def gain_analysis():
     lines = []
     for name, step in STEPS:
         lines += [f"alter {OTA_INPUT}[delvto] = {step:.6e}", "op", f"let vref_{name} = v(vref)",
                   f"print vref_{name}"]
+        for node, path in GAIN_NODES.items():
+            lines += [f"let {node}_{name} = v({path})", f"print {node}_{name}"]
+    for name, path in GAIN_RESISTORS.items():
+        lines += [f"let {name}_gain = @n.{MACRO}.{path}.nr1[r_dc]", f"print {name}_gain"]
     return lines
+
+
+def gain_parts(values):
+    def terms(name):
+        node = {key: values[f"{key}_{name}"] for key in GAIN_NODES}
+        return {"ctat":  node["a"] - node["s"],
+                "ptat":  values["r2_gain"] / values["r1_gain"] * (node["a"] - node["d1"]),
+                "corr":  values["r2_gain"] / values["r5_gain"] * (node["a"] - node["r5"]),
+                "shift": node["b"] - node["g2"],
+                "vgs2":  node["g2"] - node["s"]}
+
+    rest, up, down = terms("again"), terms("up"), terms("down")
+    scale = values["vref_again"] / (rest["ctat"] + rest["ptat"] + rest["corr"])
+    sign = 1.0 if values["vref_up"] >= values["vref_down"] else -1.0
+    return {f"gain_{key}": sign * scale * (up[key] - down[key]) / (2 * VOS_STEP_V) for key in rest}
 
 
 def offset_gain(setup):
     names = [f"vref_{name}" for name, _ in STEPS]
+    names += [f"{node}_{name}" for name, _ in STEPS for node in GAIN_NODES]
+    names += [f"{name}_gain" for name in GAIN_RESISTORS]
     values = settle.solve(setup, "offset gain, code 16", harness.MACRO_LINES, gain_analysis(), names)
     vref_0 = values["vref_op_mv"] * 1e-3
     if abs(values["vref_again"] - vref_0) > 1e-6:
         raise harness.BenchError("VREF did not return to its value after the offset steps")
-    return {"vref_op_mv": values["vref_op_mv"],
-            "op_error_pct": values["op_error_pct"],
-            "gain_dvref_dvos": abs(values["vref_up"] - values["vref_down"]) / (2 * VOS_STEP_V)}
+    found = {"vref_op_mv": values["vref_op_mv"],
+             "op_error_pct": values["op_error_pct"],
+             "gain_dvref_dvos": abs(values["vref_up"] - values["vref_down"]) / (2 * VOS_STEP_V)}
+    return found | gain_parts(values)
 
 
 # ------------------------------------------------------------------------------
