@@ -54,9 +54,12 @@ xmd23   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
 * into the drain node and a sink takes it from the gate node, so neither R1
 * nor the PTAT copy carries it. A sink's error flows through Rl and reaches the
 * pair as (Rl - 1/gm) times the current error, a source's error only as 1/gm
-* times it, so the sinks are the matched devices that count.
-xrl1   d1  g1  VSS rhigh w=1u l=41.86u b=7
-xrl2   b   g2  VSS rhigh w=1u l=41.86u b=7
+* times it, so the sinks are the matched devices that count. Rl is 2 um wide
+* to halve its own mismatch. Larger sinks or pair units would match better,
+* but their capacitance behind Rl raised the loop gain near f_u and cost 15 to
+* 20 degrees of phase margin at ss and -40 C.
+xrl1   d1  g1  VSS rhigh w=2u l=83.9u b=7
+xrl2   b   g2  VSS rhigh w=2u l=83.9u b=7
 xrs    s   VSS VSS rhigh w=2u l=17.25u b=3
 
 * ------------------------------------------------------------------------------
@@ -67,8 +70,8 @@ xrs    s   VSS VSS rhigh w=2u l=17.25u b=3
 * I2 at 27 C.
 xm6    r4  g6  s   VSS sg13_lv_nmos w=12.6u l=3u
 xm7    r5  g7  s   VSS sg13_lv_nmos w=12.6u l=3u
-xrl6   r4  g6  VSS rhigh w=1u l=41.86u b=7
-xrl7   r5  g7  VSS rhigh w=1u l=41.86u b=7
+xrl6   r4  g6  VSS rhigh w=2u l=83.9u b=7
+xrl7   r5  g7  VSS rhigh w=2u l=83.9u b=7
 xmp6   r4  p4  VDD VDD sg13_lv_pmos w=2.47u l=8u
 xmp7   r5  p4  VDD VDD sg13_lv_pmos w=2.47u l=8u
 

@@ -30,10 +30,10 @@ xmpo4  out  vg  VDD VDD sg13_lv_pmos w=3.77u l=10u
 * resistor is one device here and is folded from equal units in the layout.
 * R4 = R5 = 2 R2 keeps the offset across R5 small; its correction still
 * cancels the bow of the PTAT term.
-xr1    a    d1   VSS rhigh w=2u l=245.3u           $ R1, about 170 kOhm
-xr2    a    s    VSS rhigh w=2u l=800.8u           $ R2, about 550 kOhm
-xr3    b    s    VSS rhigh w=2u l=800.8u           $ R3 = R2
-xr4    r4   b    VSS rhigh w=2u l=1601.6u          $ R4 = 2 R2
-xr5    r5   a    VSS rhigh w=2u l=1601.6u          $ R5 = R4
+xr1    a    d1   VSS rhigh w=2u l=243.5u           $ R1, about 170 kOhm
+xr2    a    s    VSS rhigh w=2u l=793.5u           $ R2, about 550 kOhm
+xr3    b    s    VSS rhigh w=2u l=793.5u           $ R3 = R2
+xr4    r4   b    VSS rhigh w=2u l=1587u            $ R4 = 2 R2
+xr5    r5   a    VSS rhigh w=2u l=1587u            $ R5 = R4
 
 .ends sb_mirror

@@ -93,8 +93,10 @@ xmnb   nb   nb   pd   VSS sg13_lv_nmos w=1u l=10u   $ bias master
 * with Rz. VREF settles at the loop's time constant after the injector
 * releases; 61 um left the ramp wake at ss 0.05 us over its 20 us margin once
 * the core's wiring was extracted, and 54 um rang (extracted wiring and wake
-* note).
-xcc    o1   cz   cap_cmim w=58u l=58u               $ about 5.1 pF
+* note). The level-shift core's offset gain is about 1.5 times lower than the
+* lifted core's, and its loop gain higher by the same factor, so Cc grew from
+* 58 to 65 um to keep the phase margin at ss and -40 C near 66 degrees.
+xcc    o1   cz   cap_cmim w=65u l=65u               $ about 6.4 pF
 xrz    cz   out  VSS rhigh w=1u l=175u              $ nulling, about 235 kOhm
 
 .ends sb_ota
