@@ -95,11 +95,11 @@ xmnb   nb   nb   pd   VSS sg13_lv_nmos w=1u l=10u   $ bias master
 * the core's wiring was extracted, and 54 um rang (extracted wiring and wake
 * note). The level-shift core's offset gain is about 1.5 times lower than the
 * lifted core's, and its loop gain higher by the same factor. Cc grew from 58
-* to 65 um for the phase margin, and Rz fell from 175 to 120 um for the gain
-* margin at the phase crossover near 240 kHz. With Rz at 175 um that margin
+* to 65 um for the phase margin, and Rz fell from 175 to 90 um for the gain
+* margin at the phase crossover near 210 kHz. With Rz at 175 um that margin
 * was 3 dB at ss and -40 C, and VREF rang at that frequency for 15 us after
-* every wake.
+* every wake; at 120 um one overshoot still cost the wake after PD 1 us.
 xcc    o1   cz   cap_cmim w=65u l=65u               $ about 6.4 pF
-xrz    cz   out  VSS rhigh w=1u l=120u              $ nulling, about 165 kOhm
+xrz    cz   out  VSS rhigh w=1u l=90u               $ nulling, about 125 kOhm
 
 .ends sb_ota
