@@ -1,5 +1,5 @@
 # ==============================================================================
-# sb_core.py  Drawn core of semper-bias: pair, replicas, lifts and squarer
+# sb_core.py  Drawn core of semper-bias: pair, replicas, shifts and squarer
 # ==============================================================================
 # Places IHP's PCells one at a time and writes the core as GDS:
 #
@@ -16,14 +16,15 @@
 # the tracks are written for this core below; nothing is searched.
 #
 # Rows, bottom to top:
-#   lifts     rhigh lifts of the pair and the replicas, bent in 16 segments
-#   sinks_r   rhigh source resistors of the lift sinks, Ry and Rs
-#   sinks     hv lift sinks
+#   shifts    rhigh level shifts of the pair and the replicas, 8 segments
+#   res       Ry and Rs
+#   sinks     thin-oxide shift sinks and their master
 #   pair_a-e  the pair's 5 x 7 array with its dummy ring (M2 at the centre)
 #   misc      thin-oxide cascodes, the PTAT copy's cascode and the g3 leak match
 #   loop      hv translinear loop, each pair interdigitated ABBA, and the x
 #             and reference sink mirrors
-#   pmos_a-b  PTAT copies, squarer output mirror and reference copy, in NWell
+#   pmos_a-b  PTAT copies, squarer output mirror, reference copy and shift
+#             sources, in NWell
 # ==============================================================================
 import os
 import sys
@@ -100,7 +101,7 @@ PORTS = ["VDD", "VSS", "vg", "b", "d1", "r4", "r5", "pp", "p4", "gin", "nr",
 
 # Track order in every bus, from VSS at the bottom to VDD at the top.
 NET_ORDER = ["VSS", "s", "g1", "g2", "g6", "g7", "b", "d1", "r4", "r5", "np",
-             "nl", "snl", "sn1", "sn2", "sn6", "sn7", "nx", "x", "y", "nr",
+             "nk", "nx", "x", "y", "nr",
              "gin", "g3", "cf", "c4", "ref", "pp", "p4", "vg", "VDD"]
 
 
@@ -138,39 +139,36 @@ def pm(w, l, d, g, s, name):
 
 
 def pair_unit(d, g, name):
-    """The pair's unit, 4.2u/3u: 12.6 um2 keeps M2 in weak inversion."""
-    return lv(4.2, 3.0, d, g, "s", name)
+    """The pair's unit, 12.6u/3u: M2 stays in weak inversion."""
+    return lv(12.6, 3.0, d, g, "s", name)
 
 
 def dummy(i):
-    return lv(4.2, 3.0, "VSS", "VSS", "VSS", "md%d" % i)
+    return lv(12.6, 3.0, "VSS", "VSS", "VSS", "md%d" % i)
 
 
 # Resistors are bent rhigh PCells of n straight segments of l each, so the
 # kit's model gives leff = n l + (b)(2 weff / kappa + ps), b = n - 1 bends,
 # and each l below keeps leff at the length of the design (cells/sb_core.sp).
-# Lifts: 688 um in 16 segments. The pair's two lifts sit in the middle, the
+# Shifts: 2u wide in 8 segments. The pair's two sit in the middle, the
 # replicas' outside them.
-LIFTS = [res(1.0, 41.86, 16, "r4", "g6", "rl6", pins="up"),
-         res(1.0, 41.86, 16, "d1", "g1", "rl1", pins="up"),
-         res(1.0, 41.86, 16, "b", "g2", "rl2", pins="up"),
-         res(1.0, 41.86, 16, "r5", "g7", "rl7", pins="up")]
+SHIFTS = [res(2.0, 83.9, 8, "r4", "g6", "rl6", pins="up"),
+          res(2.0, 83.9, 8, "d1", "g1", "rl1", pins="up"),
+          res(2.0, 83.9, 8, "b", "g2", "rl2", pins="up"),
+          res(2.0, 83.9, 8, "r5", "g7", "rl7", pins="up")]
 
-# Sink source resistors, 260 um in 6 segments; Ry 250 um in 6; Rs 2u/115u in 4.
-SINK_RES = [res(1.0, 42.32, 6, "sn6", "VSS", "rd6"),
-            res(1.0, 42.32, 6, "sn1", "VSS", "rd1"),
-            res(1.0, 42.32, 6, "snl", "VSS", "rdl"),
-            res(1.0, 42.32, 6, "sn2", "VSS", "rd2"),
-            res(1.0, 42.32, 6, "sn7", "VSS", "rd7"),
-            res(1.0, 40.65, 6, "y", "VSS", "ry"),
-            res(2.0, 27.025, 4, "s", "VSS", "rs")]
+# Ry 250 um in 6 segments; Rs 2u/76u in 4.
+RES = [res(1.0, 40.65, 6, "y", "VSS", "ry"),
+       res(2.0, 17.25, 4, "s", "VSS", "rs")]
 
-# Lift sinks, master in the middle.
+# Shift sinks, master in the middle; each 20 um long, so a tie sits between
+# every two of them.
 SINKS = [tie("p"),
-         hv(8, 4, "g6", "nl", "sn6", "ml6"), hv(8, 4, "g1", "nl", "sn1", "ml1"),
-         hv(8, 4, "nl", "nl", "snl", "mnl"),
-         hv(8, 4, "g2", "nl", "sn2", "ml2"), hv(8, 4, "g7", "nl", "sn7", "ml7"),
-         tie("p")]
+         lv(4, 20, "g6", "nk", "VSS", "mk6"), tie("p"),
+         lv(4, 20, "g1", "nk", "VSS", "mk1"), tie("p"),
+         lv(4, 20, "nk", "nk", "VSS", "mkm"), tie("p"),
+         lv(4, 20, "g2", "nk", "VSS", "mk2"), tie("p"),
+         lv(4, 20, "g7", "nk", "VSS", "mk7"), tie("p")]
 
 
 # Translinear loop: each device as four fingers, the pairs that share a
@@ -202,7 +200,8 @@ PAIR_ROWS = [
     [dummy(8), dummy(9), M1, M1, M1, dummy(10), dummy(11)],
     [dummy(12), pair_unit("r4", "g6", "m6"), M1, pair_unit("b", "g2", "m2"), M1,
      pair_unit("r5", "g7", "m7"), dummy(13)],
-    [dummy(14), pair_unit("np", "g2", "mnp"), M1, M1, M1, dummy(15), dummy(16)],
+    [dummy(14), lv(7.0, 3.0, "np", "g2", "s", "mnp"), M1, M1, M1, dummy(15),
+     dummy(16)],
     [dummy(17), dummy(18), dummy(19), dummy(20), dummy(21), dummy(22), dummy(23)],
 ]
 PAIR_ROWS = [[tie("p")] + r + [tie("p")] for r in PAIR_ROWS]
@@ -216,21 +215,25 @@ MISC = [tie("p"),
 
 # PTAT copies, 1u/4u units, two of each output in each row, mirrored.
 def _units():
-    order = ["pp", "nl", "gin", "g3", "nx"]
+    order = ["pp", "gin", "g3", "nx"]
     half = [pm(1, 4, d, "pp", "VDD", "mp_" + d) for d in order]
     return half + [tie("n")] + half[::-1]
 
 
 PMOS_A = ([tie("n")] + _units() + [tie("n")]
-          + [pm(2, 8, "r4", "p4", "VDD", "mp6"), pm(2, 8, "p4", "p4", "VDD", "mp4"),
-             pm(2, 8, "r5", "p4", "VDD", "mp7"), tie("n")])
+          + [pm(2.47, 8, "r4", "p4", "VDD", "mp6"), pm(2, 8, "p4", "p4", "VDD", "mp4"),
+             pm(2.47, 8, "r5", "p4", "VDD", "mp7"), tie("n")])
+# Shift sources, 25 um long, each followed by a well tie.
+SOURCES = [("r4", "ms6"), ("d1", "ms1"), ("nk", "msm"), ("b", "ms2"), ("r5", "ms7")]
 PMOS_B = ([tie("n")] + _units() + [tie("n")]
-          + [pm(1, 20, "nr", "vg", "VDD", "mpr"), tie("n")])
+          + [pm(1, 20, "nr", "vg", "VDD", "mpr"), tie("n")]
+          + [e for d, name in SOURCES
+             for e in (pm(2, 25, d, "vg", "VDD", name), tie("n"))])
 
-# Rows in the order that keeps each net's spine short: the lifts under their
+# Rows in the order that keeps each net's spine short: the shifts under their
 # sinks and the pair, the cascodes between the pair and the loop, and the loop
 # under the PTAT copies that feed it.
-ROWS = [("lifts", LIFTS), ("sinks_r", SINK_RES), ("sinks", SINKS)]
+ROWS = [("shifts", SHIFTS), ("res", RES), ("sinks", SINKS)]
 ROWS += [("pair_%s" % "abcde"[i], r) for i, r in enumerate(PAIR_ROWS)]
 ROWS += [("misc", MISC), ("loop", LOOP), ("pmos_a", PMOS_A), ("pmos_b", PMOS_B)]
 PAIR = {"pair_%s" % c for c in "abcde"}
