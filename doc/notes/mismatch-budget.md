@@ -4,7 +4,7 @@ The untrimmed spread of VREF at code 16 decides how much of the trim range is le
 
 ## 1 Method
 
-mismatch_terms solves the macro's operating point at code 16, 27 C and 1.2 V from the shared hints in benches/nodeset.inc, then steps every kit device of the analog blocks by one sigma of each local parameter of the kit, one at a time, and reads the change of VREF. The control logic is left out. A group's figure is the root sum of squares of its devices' steps, and sigma_rss_mv sums every step. Each device's area, threshold and current-factor sigma and its steps are written to terms.txt in the run folder. A step larger than 30 mV, VREF outside 558 to 652 mV, or VREF not returning to its value after the last step voids the run.
+mismatch_terms solves the macro's operating point at code 16, 27 C and 1.2 V from the state of a wake of its own, then steps every kit device of the analog blocks by one sigma of each local parameter of the kit, one at a time, and reads the change of VREF. The control logic is left out. A group's figure is the root sum of squares of its devices' steps, and sigma_rss_mv sums every step. Each device's area, threshold and current-factor sigma and its steps are written to terms.txt in the run folder. A step larger than 30 mV, VREF outside 558 to 652 mV or more than 0.5 % from the wake's, or VREF not returning to its value after the last step voids the run.
 
 The sigmas below come from the kit's model files under libs.tech/ngspice/models, as the bench reads them on every run.
 
