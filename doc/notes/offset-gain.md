@@ -8,7 +8,7 @@ The targets of the Semper-bias architecture, section 3.2, are an offset gain dVR
 
 ## 2 Attempts
 
-Five attempts were made on branch core-shift, each as one commit. Attempt 1 is the first cut of the level shift: pMOS sources of 2u/25u into d1, b, r4 and r5, hv sinks of 8u/8u from g1, g2, g6 and g7, pair units of 12.6u/3u, Rl 1u wide in 8 segments (6 for the replicas), R1 of 246 um and R2 to R5 of 845 um. The table below gives each attempt's change against the one before and its figures, all on the schematic. Drift is after trim, and the wake times are after PD and after the supply ramp. The lifted core of commit 7a27c77 is given for comparison. Its rejection and wake were measured with the same command as the attempts', its drift is the schematic figure of the README table of that commit, its untrimmed sigma that of the extracted core in the same table, and its offset gain that of the Semper-bias architecture, section 3.2.
+Five attempts were made on branch core-shift, each as one commit. Attempt 1 is the first cut of the level shift: pMOS sources of 2u/25u into d1, b, r4 and r5, hv sinks of 8u/8u from g1, g2, g6 and g7, pair units of 12.6u/3u, Rl 1u wide in 8 segments (6 for the replicas), R1 of 246 um and R2 to R5 of 845 um. The table below gives each attempt's change against the one before and its figures, all on the schematic. Drift is after trim, and the wake times are after PD and after the supply ramp. The lifted core of commit 7a27c77 is given for comparison. Its rejection and wake were measured with the same command as the attempts', its drift is the schematic figure of the results table in the Semper-bias overview (section 1) at that commit, its untrimmed sigma that of the extracted core in the same table, and its offset gain that of the Semper-bias architecture, section 3.2.
 
 | attempt | change | gain_dvref_dvos | untrimmed sigma, 30 seeds, tt (mV) | drift tt / ss_m40c_1v08 / ff_85c_1v32 (ppm/C) | psrr_10k at ss_m40c_1v08 (dB) | wake at ss_m40c_1v08, PD / ramp (us) | commit |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ A lower offset gain means a higher loop gain, because both follow the core's dif
 
 The wake at ss_m40c_1v08 nevertheless stayed at 24 to 26 us on attempts 1 to 3, against 14.3 and 16.7 us on the lifted core. After the injector released, VREF rang at about 220 kHz for about 15 us, and the supply rejection had a minimum of 5.7 to 7.7 dB at 224 kHz on all three. That frequency is the loop's phase crossover. In screening decks built from the loop bench, the gain margin there was 3.1 dB on attempts 2 and 3 against 6.0 dB on the lifted core, and a larger Miller capacitor hardly raised it (3.5 dB on attempt 2 with 71 um). Capacitance added at a, at b or between them lowered it further. The ring follows the gain margin, which the nulling resistor sets.
 
-The screening decks gave these gain margins and wakes for the compensation of attempt 3 with other values of Rz. The wakes were run with the wake bench's own deck and post-processing.
+The gain margins below come from screening decks built from the loop bench, and the other rows of 140, 60 and 90 um with Cc of 58 um from the wake and loop benches' own decks run outside signoff. The rows of attempts 3 to 5 take their phase margins and wakes from the bench runs.
 
 | Cc / Rz (um) | gain margin at ss_m40c_1v08 (dB) | phase margin at ss_m40c_1v08 (degrees) | wake at ss_m40c_1v08, PD / ramp (us) |
 |---|---|---|---|
@@ -115,5 +115,21 @@ Rz of 90 um keeps the phase margin above 50 degrees at every locked corner and b
 ## 6 State
 
 No attempt met the gain of 8 or the sigma of 6 mV. Attempt 5 is clearly better than the lifted core in gain (10.83 against about 15) and sigma (8.77 against 16.0 mV), meets the drift rows at the three locked corners, and at ss_m40c_1v08 its rejection (39.9 dB) and both wakes (14.0 and 15.3 us) are better than the lifted core's. The core was therefore redrawn for it (3d9e476). The drawn core holds 83 devices, and `PYTHON=python3 signoff run -j 2 signoff/sb_core.toml` on that commit ended in SIGNOFF PASS: DRC with no violation, LVS matching 83 devices and 14 ports, 1528 fF of extracted wiring, core_psrr_10k of 48.98, 39.59 and 51.13 dB at tt_27c_1v20, ss_m40c_1v08 and ff_85c_1v32, and the planted fault pair_drain_crossed caught by LVS.
+
+The whole macro was then signed off with the redrawn core extracted and the other blocks from their schematics (`PYTHON=python3 signoff run -j 3 signoff/semper_bias.toml` on a600f7d, whose circuit and layout are those of 3d9e476). The run ended in SIGNOFF OPEN, with 41 of 43 rows met and the two rows that were already open on the lifted core missed. Its main figures are listed below.
+
+| figure | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 |
+|---|---|---|---|
+| drift after trim (ppm/C) | 26.0 | 91.8 | 127.0 |
+| untrimmed sigma, 30 seeds (mV) | 7.75 | | |
+| drift spread, 30 seeds (ppm/C) | 17.2 | | |
+| wake after PD / after the ramp (us) | 14.3 / 14.6 | 16.3 / 15.7 | 15.4 / 15.4 |
+| phase margin (degrees) | 60.6 | 57.1 | 62.1 |
+| psrr_10k (dB) | 49.0 | 39.6 | 51.1 |
+| enabled supply current (uA) | 10.94 | | |
+| trim_centre, untrimmed VREF at code 16 (mV) | | 639.8 | 566.3 |
+| accuracy_mismatch_corners, samples outside 598 to 602 mV | | 0 of 30 | 2 of 30 (588.3 and 597.8 mV) |
+
+The stretch row drift_typical is met (26.0 against 40 ppm/C). On the lifted core the same corner rows left 1 sample out at ss and 12 at ff. The wake after PD at ss_m40c_1v08 is 16.3 us against 14.6 us on the lifted core extracted, because the extracted wiring adds to the overshoot that Rz damps. In the wake deck of this run, Rz of 70 um brought it to 14.5 us and the ramp wake to 15.9 us, at a phase margin that was not measured and is expected near 50 degrees from the schematic's 47.6 degrees at 60 um. The supply current grew from 9.87 to 10.94 uA at typical, mostly by the five shift currents.
 
 The sigma target needs the gain target, and the gain is held near 10.8 by the PTAT term at this pair density (section 3). The next step is a pair whose gate-source voltage is larger for the same slope, with the bow that it brings taken by the correction, and then the shift sinks and M2 at twice their area, with the loop's compensation checked again because their capacitance raises the loop gain near f_u.
