@@ -130,6 +130,6 @@ The whole macro was then signed off with the redrawn core extracted and the othe
 | trim_centre, untrimmed VREF at code 16 (mV) | | 639.8 | 566.3 |
 | accuracy_mismatch_corners, samples outside 598 to 602 mV | | 0 of 30 | 2 of 30 (588.3 and 597.8 mV) |
 
-The stretch row drift_typical is met (26.0 against 40 ppm/C). On the lifted core the same corner rows left 1 sample out at ss and 12 at ff. The wake after PD at ss_m40c_1v08 is 16.3 us against 14.6 us on the lifted core extracted, because the extracted wiring adds to the overshoot that Rz damps. In the wake deck of this run, Rz of 70 um brought it to 14.5 us and the ramp wake to 15.9 us, at a phase margin that was not measured and is expected near 50 degrees from the schematic's 47.6 degrees at 60 um. The supply current grew from 9.87 to 10.94 uA at typical, mostly by the five shift currents.
+The stretch row drift_typical is met (26.0 against 40 ppm/C). On the lifted core the same corner rows left 1 sample out at ss and 12 at ff. The wake after PD at ss_m40c_1v08 is 16.3 us against 14.6 us on the lifted core extracted, because the extracted wiring adds to the overshoot that Rz damps. In the wake deck of this run, Rz of 70 um brought it to 14.5 us and the ramp wake to 15.9 us, but a screening deck of the schematic gave only 50.9 degrees of phase margin at ss_m40c_1v08 for that value, so Rz stays at 90 um. The supply current grew from 9.87 to 10.94 uA at typical, mostly by the five shift currents.
 
 The sigma target needs the gain target, and the gain is held near 10.8 by the PTAT term at this pair density (section 3). The next step is a pair whose gate-source voltage is larger for the same slope, with the bow that it brings taken by the correction, and then the shift sinks and M2 at twice their area, with the loop's compensation checked again because their capacitance raises the loop gain near f_u.
