@@ -19,7 +19,7 @@ Five attempts were made on branch core-shift, each as one commit. Attempt 1 is t
 | 4 | OTA nulling resistor Rz from 175 to 120 um | 10.83 | not run | not run | 39.6 | 15.2 / 14.2 | 504419c |
 | 5 | Rz from 120 to 90 um | 10.83 | 8.77 | 25.7 / 94.1 / 121.9 | 39.9 | 14.0 / 15.3 | 72eda24 |
 
-Every figure above comes from one of the runs below, made from the worktree root with `--schematic`. Each run used the circuit of its attempt's commit. Commit 2a07ec1 changes only the core_terms bench, which prints the parts of the gain since then, and the runs of attempt 2 other than its first core_terms and mismatch_terms were made on it. The psrr and wake run of attempt 1 used the cells of 110aabd checked out on the tree of 2a07ec1, and that of the lifted core the cells of 7a27c77 checked out on the tree of 504419c. Attempt 4 changes only the OTA's compensation, which does not enter the DC figures, so its trim and drift were not run. The drift run of attempt 1 was made without `--samples 0` and was stopped during its mismatch samples, after the three corners had printed their figures.
+Every figure of the attempts above, and the lifted core's rejection and wake, come from one of the runs below, made from the project's root with `--schematic`. Each run used the circuit of its attempt's commit. Commit 2a07ec1 changes only the core_terms bench, which prints the parts of the gain since then, and the runs of attempt 2 other than its first core_terms and mismatch_terms were made on it. The psrr and wake run of attempt 1 used the cells of 110aabd checked out on the tree of 2a07ec1, and that of the lifted core the cells of 7a27c77 checked out on the tree of 504419c. Attempt 4 changes only the OTA's compensation, which does not enter the DC figures, so its trim and drift were not run. The drift run of attempt 1 was made without `--samples 0` and was stopped during its mismatch samples, after the three corners had printed their figures.
 
 | figure | command | corner |
 |---|---|---|
