@@ -34,8 +34,8 @@ RESISTORS = {"r1": "xmir.xr1", "r2": "xmir.xr2", "r4": "xmir.xr4"}
 
 # Devices by role, with the kit device that names the model inside the
 # wrapper. M1 is given by one of its eight units. I6 is taken at its source
-# xmp6, because R4 and the lift carry part of it past M6, and I2 is the
-# current into M2 and its lift.
+# xmp6, and I2 is the current of M2 (the shift current passes beside M2:
+# its source feeds b and its sink takes it from g2).
 DEVICES   = {"m2":       ("xcore.xm2",  "lv_nmos"),
              "m1":       ("xcore.xm1a", "lv_nmos"),
              "m6":       ("xcore.xm6",  "lv_nmos"),
@@ -43,7 +43,7 @@ DEVICES   = {"m2":       ("xcore.xm2",  "lv_nmos"),
              "follower": ("xcore.xmf",  "hv_nmos"),
              "floating": ("xcore.xm3",  "hv_nmos"),
              "output":   ("xcore.xm4",  "hv_nmos"),
-             "sink2":    ("xcore.xml2", "hv_nmos"),
+             "sink2":    ("xcore.xmk2", "lv_nmos"),
              "source6":  ("xcore.xmp6", "lv_pmos")}
 NMOS_ROLES = [role for role, (_, device) in DEVICES.items() if device.endswith("nmos")]
 PARAMETERS = ("ids", "gm", "gmb", "vds", "weff", "leff")
@@ -108,24 +108,56 @@ OTA_INPUT  = f"@n.{MACRO}.xota.xmia.nsg13_lv_pmos"
 VOS_STEP_V = 1e-3
 STEPS      = (("up", VOS_STEP_V), ("down", -VOS_STEP_V), ("again", 0.0))
 
+# parts of the gain
+# The leg current times R2 is (a - s) + (R2/R1)(a - d1) + (R2/R5)(a - r5), so
+# the step of each term, scaled by VREF over that sum, is its part of the
+# gain. The CTAT part is split once more at M2's gate, into the shift
+# (b - g2), M2's gate-source voltage with its body effect (g2 - s) and the
+# offset itself (a - b).
+GAIN_NODES     = {"a": f"{MACRO}.a", "b": f"{MACRO}.b", "d1": f"{MACRO}.d1", "s": f"{MACRO}.s",
+                  "r5": f"{MACRO}.r5", "g2": f"{MACRO}.xcore.g2"}
+GAIN_RESISTORS = {"r1": "xmir.xr1", "r2": "xmir.xr2", "r5": "xmir.xr5"}
+
 
 def gain_analysis():
     lines = []
     for name, step in STEPS:
         lines += [f"alter {OTA_INPUT}[delvto] = {step:.6e}", "op", f"let vref_{name} = v(vref)",
                   f"print vref_{name}"]
+        for node, path in GAIN_NODES.items():
+            lines += [f"let {node}_{name} = v({path})", f"print {node}_{name}"]
+    for name, path in GAIN_RESISTORS.items():
+        lines += [f"let {name}_gain = @n.{MACRO}.{path}.nr1[r_dc]", f"print {name}_gain"]
     return lines
+
+
+def gain_parts(values):
+    def terms(name):
+        node = {key: values[f"{key}_{name}"] for key in GAIN_NODES}
+        return {"ctat":  node["a"] - node["s"],
+                "ptat":  values["r2_gain"] / values["r1_gain"] * (node["a"] - node["d1"]),
+                "corr":  values["r2_gain"] / values["r5_gain"] * (node["a"] - node["r5"]),
+                "shift": node["b"] - node["g2"],
+                "vgs2":  node["g2"] - node["s"]}
+
+    rest, up, down = terms("again"), terms("up"), terms("down")
+    scale = values["vref_again"] / (rest["ctat"] + rest["ptat"] + rest["corr"])
+    sign = 1.0 if values["vref_up"] >= values["vref_down"] else -1.0
+    return {f"gain_{key}": sign * scale * (up[key] - down[key]) / (2 * VOS_STEP_V) for key in rest}
 
 
 def offset_gain(setup):
     names = [f"vref_{name}" for name, _ in STEPS]
+    names += [f"{node}_{name}" for name, _ in STEPS for node in GAIN_NODES]
+    names += [f"{name}_gain" for name in GAIN_RESISTORS]
     values = settle.solve(setup, "offset gain, code 16", harness.MACRO_LINES, gain_analysis(), names)
     vref_0 = values["vref_op_mv"] * 1e-3
     if abs(values["vref_again"] - vref_0) > 1e-6:
         raise harness.BenchError("VREF did not return to its value after the offset steps")
-    return {"vref_op_mv": values["vref_op_mv"],
-            "op_error_pct": values["op_error_pct"],
-            "gain_dvref_dvos": abs(values["vref_up"] - values["vref_down"]) / (2 * VOS_STEP_V)}
+    found = {"vref_op_mv": values["vref_op_mv"],
+             "op_error_pct": values["op_error_pct"],
+             "gain_dvref_dvos": abs(values["vref_up"] - values["vref_down"]) / (2 * VOS_STEP_V)}
+    return found | gain_parts(values)
 
 
 # ------------------------------------------------------------------------------
@@ -157,7 +189,7 @@ def point(values, temp, suffix):
     term["product"] = measure.translinear_product(ids["in"], ids["floating"], ids["follower"], ids["output"])
     ratio = {role: get[f"{role}_weff"] / get[f"{role}_leff"] for role in DEVICES}
     term["product_design"] = ratio["in"] * ratio["floating"] / (ratio["follower"] * ratio["output"])
-    term["i6_i2"] = ids["source6"] / (ids["m2"] + ids["sink2"])
+    term["i6_i2"] = ids["source6"] / ids["m2"]
     term["m1_vds_vt"] = get["m1_vds"] / measure.thermal_voltage(temp)
     for role in NMOS_ROLES:
         term[f"ic_{role}"] = measure.inversion_coefficient(ids[role], get[f"{role}_gm"], get[f"{role}_gmb"], temp)
