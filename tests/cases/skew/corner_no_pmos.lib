@@ -1,0 +1,3 @@
+.LIB mos_tt
+  .param sg13g2_lv_nmos_ctl    = 1.2080
+.ENDL mos_tt

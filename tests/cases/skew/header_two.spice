@@ -1,0 +1,2 @@
+.lib /pdk/models/cornerMOSlv.lib mos_ss
+.lib /pdk/models/cornerMOSlv.lib mos_ff
