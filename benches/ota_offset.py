@@ -5,6 +5,7 @@
 # The kit reports the current and drain voltage of a pMOS as magnitudes.
 #     signoff sim --schematic crossings/crossings.toml ota_offset --corner C
 
+import re
 import sys
 from pathlib import Path
 
@@ -32,10 +33,6 @@ NODES = {"vref": "vref", "a": f"{MACRO}.a", "b": f"{MACRO}.b", "vg": "xdut.vg",
 # Devices by role, with the kit device that names the model in the wrapper.
 DEVICES = {"leg_a":   ("xmir.xmpa",  "lv_pmos"),
            "leg_b":   ("xmir.xmpb",  "lv_pmos"),
-           "leg_o1":  ("xmir.xmpo1", "lv_pmos"),
-           "leg_o2":  ("xmir.xmpo2", "lv_pmos"),
-           "leg_o3":  ("xmir.xmpo3", "lv_pmos"),
-           "leg_o4":  ("xmir.xmpo4", "lv_pmos"),
            "pair_a":  ("xota.xmia",  "lv_pmos"),
            "pair_b":  ("xota.xmib",  "lv_pmos"),
            "load_a":  ("xota.xmla",  "lv_nmos"),
@@ -56,14 +53,31 @@ DEVICES = {"leg_a":   ("xmir.xmpa",  "lv_pmos"),
 PARAMETERS = ("ids", "vds")
 
 
-def device_vector(role, parameter):
-    path, flavour = DEVICES[role]
+def output_units(netlist):
+    # The output leg may be split into stacked units, so its current is read
+    # from every xmpo device whose drain is the leg's own output.
+    body = re.search(r"(?ims)^\.subckt\s+sb_mirror\s.*?^\.ends\b", netlist)
+    if not body:
+        raise harness.BenchError("the netlist holds no .subckt sb_mirror")
+    units = re.findall(r"(?im)^(xmpo\w*)\s+out\s", body[0])
+    if not units:
+        raise harness.BenchError("sb_mirror holds no output leg unit on out")
+    return [unit.lower() for unit in units]
+
+
+def device_vector(role, parameter, devices=DEVICES):
+    path, flavour = devices[role]
     return f"@n.{MACRO}.{path}.nsg13_{flavour}[{parameter}]"
 
 
-def vectors():
+def all_devices(units):
+    return DEVICES | {f"leg_{unit}": (f"xmir.{unit}", "lv_pmos") for unit in units}
+
+
+def vectors(units):
+    devices = all_devices(units)
     found = {f"v_{node}": f"v({path})" for node, path in NODES.items()}
-    found |= {f"{role}_{parameter}": device_vector(role, parameter) for role in DEVICES for parameter in PARAMETERS}
+    found |= {f"{role}_{parameter}": device_vector(role, parameter, devices) for role in devices for parameter in PARAMETERS}
     return found
 
 
@@ -71,18 +85,18 @@ def vectors():
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(setup):
+def deck(setup, units):
     supply = harness.TRIM_SUPPLY_V
     levels = {bit: f"dc {level:.6g}" for bit, level in harness.code_levels(CODE, supply).items()}
     lines = harness.circuit(setup, "semper_bias OTA offset", supply, harness.pd_release(supply), levels)
     pair = device_vector('pair_a', 'delvto').split('[')[0]
-    lines += [".control", "save " + " ".join(vectors().values()),
+    lines += [".control", "save " + " ".join(vectors(units).values()),
               f"tran {harness.STEP_S:g} {SETTLE_S:g} 0 {harness.MAX_STEP_S:g}",
               "let last = length(v(vref)) - 1",
               f"meas tran early avg v(vref) from={SETTLE_S - CHECK_S - harness.WINDOW_S:g} to={SETTLE_S - CHECK_S:g}",
               f"meas tran late avg v(vref) from={SETTLE_S - harness.WINDOW_S:g} to={SETTLE_S:g}",
               "let settle = late - early", "print settle", "let vref_late = late", "print vref_late"]
-    for name, expression in vectors().items():
+    for name, expression in vectors(units).items():
         lines += [f"let record = {expression}", f"let {name} = record[last]", f"print {name}"]
 
     # gain from the OTA input
@@ -105,9 +119,10 @@ def deck(setup):
 
 def figures():
     setup = harness.setup_from_environment()
-    output = ngspice.run(deck(setup), setup.folder, "ota_offset", TIMEOUT_S)
+    units = output_units(setup.netlist.read_text(errors="replace"))
+    output = ngspice.run(deck(setup, units), setup.folder, "ota_offset", TIMEOUT_S)
     harness._temperatures(output, [harness.TRIM_TEMP_C] * 2)
-    names = ["settle", "vref_late", *vectors(), "split_base", "vref_step", "split_step"]
+    names = ["settle", "vref_late", *vectors(units), "split_base", "vref_step", "split_step"]
     get = ngspice.read_values(output, names)
 
     if abs(get["settle"]) > SETTLED_V:
@@ -116,7 +131,7 @@ def figures():
     if not VREF_RANGE_V[0] <= get["v_vref"] <= VREF_RANGE_V[1]:
         raise harness.BenchError(f"VREF = {get['v_vref']:.4f} V at the end of the wake is not the running state")
 
-    legs_out = sum(get[f"leg_o{unit}_ids"] for unit in range(1, 5))
+    legs_out = sum(get[f"leg_{unit}_ids"] for unit in units)
     gain = (get["vref_step"] - get["vref_late"]) / (get["split_base"] - get["split_step"])
     offset = get["v_a"] - get["v_b"]
     return {
@@ -129,7 +144,7 @@ def figures():
         "ratio_ref_a":       get["ref8_ids"] / get["leg_a_ids"],
         "leg_a_ua":          1e6 * abs(get["leg_a_ids"]),
         "vsd_leg_a_mv":      1e3 * abs(get["leg_a_vds"]),
-        "vsd_leg_out_mv":    1e3 * abs(get["leg_o1_vds"]),
+        "vsd_leg_out_mv":    1e3 * (harness.TRIM_SUPPLY_V - get["v_vref"]),
         "vsd_tail_mv":       1e3 * (harness.TRIM_SUPPLY_V - get["v_tail"]),
         "pair_ratio":        get["pair_b_ids"] / get["pair_a_ids"],
         "load_ratio":        get["load_b_ids"] / get["load_a_ids"],

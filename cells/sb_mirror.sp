@@ -18,10 +18,45 @@
 * it, and its long channel keeps the supply term below the rejection budget.
 xmpa   a    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into a, 250 um2
 xmpb   b    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into b, 250 um2
-xmpo1  out  vg  VDD VDD sg13_lv_pmos w=3.77u l=10u   $ output leg, 151 um2 in all
-xmpo2  out  vg  VDD VDD sg13_lv_pmos w=3.77u l=10u
-xmpo3  out  vg  VDD VDD sg13_lv_pmos w=3.77u l=10u
-xmpo4  out  vg  VDD VDD sg13_lv_pmos w=3.77u l=10u
+xmpo1a   o1a   vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo1b   o1b   vg   o1a   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo1c   out   vg   o1b   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo2a   o2a   vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo2b   o2b   vg   o2a   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo2c   out   vg   o2b   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo3a   o3a   vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo3b   o3b   vg   o3a   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo3c   out   vg   o3b   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo4a   o4a   vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo4b   o4b   vg   o4a   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo4c   out   vg   o4b   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo5a   o5a   vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo5b   o5b   vg   o5a   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo5c   out   vg   o5b   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo6a   o6a   vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo6b   o6b   vg   o6a   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo6c   out   vg   o6b   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo7a   o7a   vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo7b   o7b   vg   o7a   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo7c   out   vg   o7b   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo8a   o8a   vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo8b   o8b   vg   o8a   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo8c   out   vg   o8b   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo9a   o9a   vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo9b   o9b   vg   o9a   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo9c   out   vg   o9b   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo10a  o10a  vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo10b  o10b  vg   o10a  VDD sg13_lv_pmos w=0.93u l=3u
+xmpo10c  out   vg   o10b  VDD sg13_lv_pmos w=0.93u l=3u
+xmpo11a  o11a  vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo11b  o11b  vg   o11a  VDD sg13_lv_pmos w=0.93u l=3u
+xmpo11c  out   vg   o11b  VDD sg13_lv_pmos w=0.93u l=3u
+xmpo12a  o12a  vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo12b  o12b  vg   o12a  VDD sg13_lv_pmos w=0.93u l=3u
+xmpo12c  out   vg   o12b  VDD sg13_lv_pmos w=0.93u l=3u
+xmpo13a  o13a  vg   VDD   VDD sg13_lv_pmos w=0.93u l=3u
+xmpo13b  o13b  vg   o13a  VDD sg13_lv_pmos w=0.93u l=3u
+xmpo13c  out   vg   o13b  VDD sg13_lv_pmos w=0.93u l=3u
 
 * ------------------------------------------------------------------------------
 * Core resistors

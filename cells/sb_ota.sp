@@ -31,8 +31,8 @@ xmib   db   inn  tail VDD sg13_lv_pmos w=16u l=8u
 * where da still sits 0.26 V below tail), so gm R is 5 to 7 and each load
 * counts 0.15 to 0.2 of its threshold mismatch at the input. Scale the
 * resistors with 1 / I if the tail current moves.
-xmla   da   da   sla  VSS sg13_lv_nmos w=4u l=10u
-xmlb   db   db   slb  VSS sg13_lv_nmos w=4u l=10u
+xmla   da   da   sla  VSS sg13_lv_nmos w=6u l=10u
+xmlb   db   db   slb  VSS sg13_lv_nmos w=6u l=10u
 xrla   sla  pd   VSS rhigh w=2u l=1470u             $ about 1 MOhm, 2940 um2
 xrlb   slb  pd   VSS rhigh w=2u l=1470u
 
@@ -40,8 +40,8 @@ xrlb   slb  pd   VSS rhigh w=2u l=1470u
 * xmu and xmu2 stay undegenerated: a source drop there pulled du 0.16 to 0.28 V
 * below o1, and the drain mismatch of xmla2 against xmlb2 gave 0.5 to 2.3 mV
 * of systematic offset that moved with the corner.
-xmla2  du   da   sla2 VSS sg13_lv_nmos w=4u l=10u   $ copy of the a side
-xmlb2  o1   db   slb2 VSS sg13_lv_nmos w=4u l=10u   $ sinks from o1
+xmla2  du   da   sla2 VSS sg13_lv_nmos w=6u l=10u   $ copy of the a side
+xmlb2  o1   db   slb2 VSS sg13_lv_nmos w=6u l=10u   $ sinks from o1
 xrla2  sla2 pd   VSS rhigh w=2u l=1470u
 xrlb2  slb2 pd   VSS rhigh w=2u l=1470u
 xmu    du   du   VDD  VDD sg13_lv_pmos w=8u l=20u   $ load master
