@@ -17,56 +17,30 @@ xmpa   a    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into a, 250 um2
 xmpb   b    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into b, 250 um2
 
 * output leg
-* Fourteen columns of three stacked 0.86u/3u devices, 108 um2 of gate on vg.
-* The narrow width is deliberate. The kit's threshold corner has a width term
-* that moves a 0.86u channel further than the 10u legs, so the output ratio
-* rises by 4.3 % from the ss to the sf pMOS and by 5.3 % from fs to ff. That
-* cancels the half nMOS step that the kit's sf and fs corners also take, and
-* keeps the untrimmed VREF at ss and sf, and at fs and ff, within 4 mV of
-* each other (pMOS share note). Four 3.77u/10u units moved the ratio by only
-* 0.7 and 0.85 %, which left 24.5 and 22.9 mV between those corners.
-xmpo1a   o1a   vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo1b   o1b   vg   o1a   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo1c   out   vg   o1b   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo2a   o2a   vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo2b   o2b   vg   o2a   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo2c   out   vg   o2b   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo3a   o3a   vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo3b   o3b   vg   o3a   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo3c   out   vg   o3b   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo4a   o4a   vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo4b   o4b   vg   o4a   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo4c   out   vg   o4b   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo5a   o5a   vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo5b   o5b   vg   o5a   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo5c   out   vg   o5b   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo6a   o6a   vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo6b   o6b   vg   o6a   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo6c   out   vg   o6b   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo7a   o7a   vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo7b   o7b   vg   o7a   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo7c   out   vg   o7b   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo8a   o8a   vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo8b   o8b   vg   o8a   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo8c   out   vg   o8b   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo9a   o9a   vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo9b   o9b   vg   o9a   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo9c   out   vg   o9b   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo10a  o10a  vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo10b  o10b  vg   o10a  VDD sg13_lv_pmos w=0.86u l=3u
-xmpo10c  out   vg   o10b  VDD sg13_lv_pmos w=0.86u l=3u
-xmpo11a  o11a  vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo11b  o11b  vg   o11a  VDD sg13_lv_pmos w=0.86u l=3u
-xmpo11c  out   vg   o11b  VDD sg13_lv_pmos w=0.86u l=3u
-xmpo12a  o12a  vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo12b  o12b  vg   o12a  VDD sg13_lv_pmos w=0.86u l=3u
-xmpo12c  out   vg   o12b  VDD sg13_lv_pmos w=0.86u l=3u
-xmpo13a  o13a  vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo13b  o13b  vg   o13a  VDD sg13_lv_pmos w=0.86u l=3u
-xmpo13c  out   vg   o13b  VDD sg13_lv_pmos w=0.86u l=3u
-xmpo14a  o14a  vg   VDD   VDD sg13_lv_pmos w=0.86u l=3u
-xmpo14b  o14b  vg   o14a  VDD sg13_lv_pmos w=0.86u l=3u
-xmpo14c  out   vg   o14b  VDD sg13_lv_pmos w=0.86u l=3u
+* Fourteen 0.9u/9.45u units, 119 um2 of gate on vg. The narrow width is
+* deliberate. The kit's threshold corner has a width term that moves a 0.9u
+* channel further than the 10u legs, so the output ratio rises by 4.3 % from
+* the ss to the sf pMOS and by 5.2 % from fs to ff. That cancels the half
+* nMOS step that the kit's sf and fs corners also take, and keeps the
+* untrimmed VREF at ss and sf, and at fs and ff, within 4 mV of each other
+* (pMOS share note). Four 3.77u/10u units moved the ratio by only 0.7 and
+* 0.85 %, which left 24.5 and 22.9 mV between those corners. Stacked units
+* left their inner nodes floating in power-down, and the drift bench's
+* operating point at ss and -40 C then fell back to a transient.
+xmpo1    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo2    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo3    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo4    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo5    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo6    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo7    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo8    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo9    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo10   out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo11   out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo12   out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo13   out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+xmpo14   out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
 
 * ------------------------------------------------------------------------------
 * Core resistors
