@@ -17,30 +17,52 @@ xmpa   a    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into a, 250 um2
 xmpb   b    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into b, 250 um2
 
 * output leg
-* Fourteen 0.9u/9.45u units, 119 um2 of gate on vg. The narrow width is
-* deliberate. The kit's threshold corner has a width term that moves a 0.9u
-* channel further than the 10u legs, so the output ratio rises by 4.3 % from
-* the ss to the sf pMOS and by 5.2 % from fs to ff. That cancels the half
-* nMOS step that the kit's sf and fs corners also take, and keeps the
-* untrimmed VREF at ss and sf, and at fs and ff, within 4 mV of each other
-* (pMOS share note). Four 3.77u/10u units moved the ratio by only 0.7 and
-* 0.85 %, which left 24.5 and 22.9 mV between those corners. Stacked units
-* left their inner nodes floating in power-down, and the drift bench's
-* operating point at ss and -40 C then fell back to a transient.
-xmpo1    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo2    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo3    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo4    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo5    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo6    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo7    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo8    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo9    out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo10   out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo11   out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo12   out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo13   out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
-xmpo14   out  vg  VDD VDD sg13_lv_pmos w=0.9u l=9.45u
+* Twelve columns of three stacked 0.84u/2.5u devices, 76 um2 of gate on vg.
+* The narrow width is deliberate. The kit's threshold corner has a width term
+* that moves a 0.84u channel further than the 10u legs, so the output ratio
+* rises by about 4.4 % from the ss to the sf pMOS and 5.4 % from fs to ff.
+* That cancels the half nMOS step that the kit's sf and fs corners also
+* take, and keeps the untrimmed VREF at ss and sf, and at fs and ff, within
+* 4 mV of each other (pMOS share note). The short stacked channels hold the
+* ratio's temperature slope near that of the a leg, where single 0.9u/9.45u
+* units added about 120 ppm/C of drift. The columns share their inner nodes
+* so that only two nodes float in power-down.
+xmpo1a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo1b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo1c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo2a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo2b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo2c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo3a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo3b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo3c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo4a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo4b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo4c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo5a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo5b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo5c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo6a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo6b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo6c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo7a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo7b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo7c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo8a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo8b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo8c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo9a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo9b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo9c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo10a  om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo10b  om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo10c  out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo11a  om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo11b  om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo11c  out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo12a  om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo12b  om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo12c  out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
 
 * ------------------------------------------------------------------------------
 * Core resistors
