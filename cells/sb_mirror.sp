@@ -13,56 +13,84 @@
 * to spare. The output leg (k = 4, 3 uA into R6 near 200 kOhm) counts 6 mV
 * per % and is not cascoded: at ss, 1.08 V and code 31 only 0.43 V is left
 * across it.
-xmpa   a    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into a, 250 um2
-xmpb   b    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into b, 250 um2
+xmpa   a    vg  VDD VDD sg13_lv_pmos w=12.1u l=30u   $ leg into a, 363 um2
+xmpb   b    vg  VDD VDD sg13_lv_pmos w=12.1u l=30u   $ leg into b, 363 um2
 
 * output leg
-* Twelve columns of three stacked 0.84u/2.5u devices, 76 um2 of gate on vg.
+* Sixteen columns of four stacked 0.84u/2.5u devices, 134 um2 of gate on vg.
 * The narrow width is deliberate. The kit's threshold corner has a width term
-* that moves a 0.84u channel further than the 10u legs, so the output ratio
-* rises by about 4.4 % from the ss to the sf pMOS and 5.4 % from fs to ff.
-* That cancels the half nMOS step that the kit's sf and fs corners also
+* that moves a 0.84u channel further than the a and b legs, so the output
+* ratio rises by about 4.5 % from the ss to the sf pMOS and 5.5 % from fs to
+* ff. That cancels the half nMOS step that the kit's sf and fs corners also
 * take, and keeps the untrimmed VREF at ss and sf, and at fs and ff, within
 * 4 mV of each other (pMOS share note). The short stacked channels hold the
 * ratio's temperature slope near that of the a leg, where single 0.9u/9.45u
 * units added about 120 ppm/C of drift. The columns share their inner nodes
-* so that only two nodes float in power-down.
+* so that only three nodes float in power-down.
 xmpo1a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo1b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo1c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo1c   om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo1d   out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo2a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo2b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo2c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo2c   om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo2d   out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo3a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo3b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo3c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo3c   om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo3d   out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo4a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo4b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo4c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo4c   om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo4d   out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo5a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo5b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo5c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo5c   om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo5d   out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo6a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo6b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo6c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo6c   om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo6d   out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo7a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo7b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo7c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo7c   om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo7d   out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo8a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo8b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo8c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo8c   om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo8d   out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo9a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo9b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo9c   out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo9c   om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo9d   out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo10a  om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo10b  om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo10c  out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo10c  om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo10d  out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo11a  om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo11b  om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo11c  out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo11c  om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo11d  out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo12a  om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo12b  om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
-xmpo12c  out  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo12c  om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo12d  out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo13a  om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo13b  om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo13c  om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo13d  out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo14a  om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo14b  om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo14c  om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo14d  out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo15a  om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo15b  om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo15c  om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo15d  out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo16a  om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo16b  om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo16c  om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
+xmpo16d  out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 
 * ------------------------------------------------------------------------------
 * Core resistors
