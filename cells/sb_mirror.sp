@@ -13,15 +13,15 @@
 * to spare. The output leg (k = 4, 3 uA into R6 near 200 kOhm) counts 6 mV
 * per % and is not cascoded: at ss, 1.08 V and code 31 only 0.43 V is left
 * across it.
-xmpa   a    vg  VDD VDD sg13_lv_pmos w=12.1u l=30u   $ leg into a, 363 um2
-xmpb   b    vg  VDD VDD sg13_lv_pmos w=12.1u l=30u   $ leg into b, 363 um2
+xmpa   a    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into a, 250 um2
+xmpb   b    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into b, 250 um2
 
 * output leg
 * Sixteen columns of four stacked 0.84u/2.5u devices, 134 um2 of gate on vg.
 * The narrow width is deliberate. The kit's threshold corner has a width term
-* that moves a 0.84u channel further than the a and b legs, so the output
-* ratio rises by about 4.5 % from the ss to the sf pMOS and 5.5 % from fs to
-* ff. That cancels the half nMOS step that the kit's sf and fs corners also
+* that moves a 0.84u channel further than the 10u legs, so the output ratio
+* rises by about 4.4 % from the ss to the sf pMOS and 5.4 % from fs to ff.
+* That cancels the half nMOS step that the kit's sf and fs corners also
 * take, and keeps the untrimmed VREF at ss and sf, and at fs and ff, within
 * 4 mV of each other (pMOS share note). The short stacked channels hold the
 * ratio's temperature slope near that of the a leg, where single 0.9u/9.45u

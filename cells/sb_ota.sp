@@ -44,8 +44,8 @@ xmla2  du   da   sla2 VSS sg13_lv_nmos w=6u l=10u   $ copy of the a side
 xmlb2  o1   db   slb2 VSS sg13_lv_nmos w=6u l=10u   $ sinks from o1
 xrla2  sla2 pd   VSS rhigh w=2u l=1470u
 xrlb2  slb2 pd   VSS rhigh w=2u l=1470u
-xmu    du   du   VDD  VDD sg13_lv_pmos w=12u l=30u  $ load master
-xmu2   o1   du   VDD  VDD sg13_lv_pmos w=12u l=30u  $ sources into o1
+xmu    du   du   VDD  VDD sg13_lv_pmos w=8u l=20u   $ load master
+xmu2   o1   du   VDD  VDD sg13_lv_pmos w=8u l=20u   $ sources into o1
 * With the folds' resistors on pd, nothing held du in power-down and the
 * slow corner's operating point did not converge. xsdu pulls it up
 * as xso1 (in sb_startup) does o1, and the two match each other's leakage.
