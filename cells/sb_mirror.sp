@@ -25,8 +25,7 @@ xmpb   b    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into b, 250 um2
 * take, and keeps the untrimmed VREF at ss and sf, and at fs and ff, within
 * 4 mV of each other (pMOS share note). The short stacked channels hold the
 * ratio's temperature slope near that of the a leg, where single 0.9u/9.45u
-* units added about 120 ppm/C of drift. The columns share their inner nodes
-* so that only three nodes float in power-down.
+* units added about 120 ppm/C of drift.
 xmpo1a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo1b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo1c   om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
@@ -91,6 +90,15 @@ xmpo16a  om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo16b  om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo16c  om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo16d  out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
+
+* inner nodes held in power-down
+* The columns share their three inner nodes. Left floating in power-down,
+* they made the drift bench's operating point at ss and -40 C fall back to a
+* transient. Each keeper conducts only while vg sits near VDD, and leaks
+* picoamperes into the leg once the core runs.
+xkpo1    VDD  vg  om1  VSS sg13_lv_nmos w=0.5u l=2u
+xkpo2    VDD  vg  om2  VSS sg13_lv_nmos w=0.5u l=2u
+xkpo3    VDD  vg  om3  VSS sg13_lv_nmos w=0.5u l=2u
 
 * ------------------------------------------------------------------------------
 * Core resistors
