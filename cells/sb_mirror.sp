@@ -93,12 +93,12 @@ xmpo16d  out  vg  om3  VDD sg13_lv_pmos w=0.84u l=2.5u
 
 * inner nodes held in power-down
 * The columns share their three inner nodes. Left floating in power-down,
-* they made the drift bench's operating point at ss and -40 C fall back to a
-* transient. Each keeper conducts only while vg sits near VDD, and leaks
-* picoamperes into the leg once the core runs.
-xkpo1    VDD  vg  om1  VSS sg13_lv_nmos w=0.5u l=2u
-xkpo2    VDD  vg  om2  VSS sg13_lv_nmos w=0.5u l=2u
-xkpo3    VDD  vg  om3  VSS sg13_lv_nmos w=0.5u l=2u
+* they made an operating point of the drift bench at ss_m40c_1v08 fall back
+* to a transient. Each keeper conducts only while vg sits near VDD, and its
+* source and body bias hold it off once the core runs.
+xmkeep1  VDD  vg  om1  VSS sg13_lv_nmos w=0.5u l=2u
+xmkeep2  VDD  vg  om2  VSS sg13_lv_nmos w=0.5u l=2u
+xmkeep3  VDD  vg  om3  VSS sg13_lv_nmos w=0.5u l=2u
 
 * ------------------------------------------------------------------------------
 * Core resistors
