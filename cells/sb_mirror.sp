@@ -23,9 +23,9 @@ xmpb   b    vg  VDD VDD sg13_lv_pmos w=10u l=25u     $ leg into b, 250 um2
 * rises by about 4.4 % from the ss to the sf pMOS and 5.4 % from fs to ff.
 * That cancels the half nMOS step that the kit's sf and fs corners also
 * take, and keeps the untrimmed VREF at ss and sf, and at fs and ff, within
-* 4 mV of each other (pMOS share note). The short stacked channels hold the
-* ratio's temperature slope near that of the a leg, where single 0.9u/9.45u
-* units added about 120 ppm/C of drift.
+* 4 mV of each other (pMOS share note). The short stacked channels keep the
+* ratio's temperature slope small, where single 0.9u/9.45u units added about
+* 120 ppm/C of drift.
 xmpo1a   om1  vg  VDD  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo1b   om2  vg  om1  VDD sg13_lv_pmos w=0.84u l=2.5u
 xmpo1c   om3  vg  om2  VDD sg13_lv_pmos w=0.84u l=2.5u
