@@ -13,7 +13,11 @@ from semper import harness, settle  # noqa: E402
 # KLU gives wrong .noise results, so the solver is pinned to Sparse.
 EXTRA = [".options sparse"]
 
+# The settled deck's supply has no AC value, and .noise needs one on its
+# input source even though the output noise does not depend on it.
 ANALYSIS = [
+    "alter vsup acmag=1",
+
     # density at 1 kHz
     "noise v(vref) vsup lin 1 1k 1k",
     "let density_1k_nv = 1e9 * onoise_spectrum",
