@@ -109,7 +109,8 @@ nodeset: layout
 # Each block's shortest bench at the process, supply and temperature crossings,
 # outside CI; doc/crossings.md keeps the table of the last run. A bench that
 # fails at a crossing must not stop the others, so each sim's exit code is
-# left to the table, which lists what gave no value.
+# left to the table, which lists what gave no value. JOBS sets the runs side
+# by side of each bench, 2 unless given.
 CROSSING_PROCESSES := ss ff sf fs
 CROSSING_POINTS    := m40c_1v08 m40c_1v32 85c_1v08 85c_1v32
 CROSSINGS          := $(foreach p,$(CROSSING_PROCESSES),$(foreach c,$(CROSSING_POINTS),$(p)_$(c)_typ)) \
@@ -126,18 +127,18 @@ space              := $(empty) $(empty)
 crossings: layout
 	mkdir -p $(BUILD)/logs
 	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim -j 2 --samples 0 crossings/crossings.toml $$bench \
+	    signoff sim -j $(or $(JOBS),2) --samples 0 crossings/crossings.toml $$bench \
 	        --corner $(subst $(space),$(comma),$(strip $(CROSSINGS))) \
 	        > $(BUILD)/logs/crossings_$$bench.log 2>&1 || true; \
 	done
-	signoff sim -j 2 --samples 0 crossings/crossings.toml trim --corner $(CROSSING_TRIM) \
+	signoff sim -j $(or $(JOBS),2) --samples 0 crossings/crossings.toml trim --corner $(CROSSING_TRIM) \
 	    > $(BUILD)/logs/crossings_trim.log 2>&1 || true
 	python3 tools/semper/crossings.py doc/crossings.md $(BUILD)/logs $(CROSSING_BENCHES) trim
 
-# The trim table alone, about two minutes; the other tables stay as they are.
+# The trim table alone, about a minute; the other tables stay as they are.
 crossings-trim: layout
 	mkdir -p $(BUILD)/logs
-	signoff sim -j 2 --samples 0 crossings/crossings.toml trim --corner $(CROSSING_TRIM) \
+	signoff sim -j $(or $(JOBS),2) --samples 0 crossings/crossings.toml trim --corner $(CROSSING_TRIM) \
 	    > $(BUILD)/logs/crossings_trim.log 2>&1 || true
 	python3 tools/semper/crossings.py --keep doc/crossings.md $(BUILD)/logs trim
 

@@ -30,7 +30,7 @@ The trim range is fixed by the specification's 0.5 % step: code 0 is
 room at each end, 1.3 times the 6.85 mV sigma that the resized OTA and mirror
 reached on the first-cut core.
 
-## Fix
+## Fix on the lifted core
 
 Open. Moving R6's base moves both corners together and cannot bring both
 into 575 to 635 mV, whose ratio is 1.104. The spread needs a term in VREF
@@ -40,3 +40,38 @@ On the drawn and extracted core (`make signoff` on commit 330caa9) the
 untrimmed VREF at code 16 reads 599.1, 641.4 and 565.5 mV at tt, ss and ff,
 all about 3.5 mV below the schematic's; the ratio of ss to ff is 1.134, as
 before.
+
+## Process window of the level-shift core
+
+The level-shift core (note on the offset gain) and the narrow output leg
+(note on the pMOS share) narrow the spread. The trim bench at tt, at the
+four MOS corners with typical passives and at ss and ff with both passive
+corners gives the values below (`make crossings` on the circuit of commit 299679b,
+extracted core, no mismatch, 27 C and 1.2 V, code in brackets). The locked
+ss_m40c_1v08 carries the wcs passives and ff_85c_1v32 the bcs passives.
+
+| MOS corner | wcs passives (mV) | typical passives (mV) | bcs passives (mV) |
+|---|---|---|---|
+| ss | 626.18, trimmed 599.87 (8) | 642.86, trimmed 598.87 (3) | 665.80, trimmed 609.51 (0) |
+| sf | | 642.10, trimmed 601.52 (4) | |
+| tt | | 598.81, trimmed 598.81 (16) | |
+| fs | | 561.92, trimmed 600.45 (29) | |
+| ff | 550.85, trimmed 594.42 (31) | 564.57, trimmed 600.33 (28) | 583.83, trimmed 599.32 (21) |
+
+Codes 0 and 31 scale VREF by 0.9141 and 1.0801 of code 16, so an untrimmed
+VREF from 553.6 to 658.6 mV trims into 598 to 602 mV, a ratio of 1.190 with
+its geometric centre at 603.8 mV. The geometric mean of ss and ff with
+typical passives is 602.45 mV. Centring R6's base on it would raise the
+base by 0.22 %, a fifth of one of its 85 units, so the base stays at 85
+whole units. That leaves 15.7 mV (2.4 %) of room at ss and 11.0 mV (1.9 %)
+at ff, and 86 units would leave 1.4 % at ss and 3.0 % at ff. Both locked
+rows trim_centre and accuracy_mismatch_corners are met on this core.
+
+With crossed passives the resistor term adds to the threshold term. The
+ratio of ss with bcs to ff with wcs passives is 1.209, past the trim's
+1.190, so no base brings both into the range, and each stays 7.2 mV above
+and 2.8 mV below it. This is the case that the Semper-bias architecture,
+section 4.1, expects outside the range for any sum of this kind. The
+attempts on the offset gain (five) and on the pMOS share (seven), and the
+centring above, are its recorded attempts, and it stays listed in
+signoff/pending.
