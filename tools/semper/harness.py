@@ -82,23 +82,23 @@ def setup_from_environment():
                  _existing(_required("SIGNOFF_NETLIST"), "the netlist"), folder)
 
 
-def corner_vdd():
-    word = _required("SIGNOFF_VDD")
+def _corner_number(name):
+    word = _required(name)
     try:
-        volts = float(word)
+        return float(word)
     except ValueError:
-        raise BenchError(f"SIGNOFF_VDD = {word!r} is not a number") from None
+        raise BenchError(f"{name} = {word!r} is not a number") from None
+
+
+def corner_vdd():
+    volts = _corner_number("SIGNOFF_VDD")
     if not 0.5 < volts < 2.0:
         raise BenchError(f"SIGNOFF_VDD = {volts:g} V is no supply of this macro")
     return volts
 
 
 def corner_temp():
-    word = _required("SIGNOFF_TEMP")
-    try:
-        temp = float(word)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_TEMP = {word!r} is not a number") from None
+    temp = _corner_number("SIGNOFF_TEMP")
     if not -60 <= temp <= 150:
         raise BenchError(f"SIGNOFF_TEMP = {temp:g} C is outside any corner of this macro")
     return temp

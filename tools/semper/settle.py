@@ -10,9 +10,6 @@ from . import harness, ngspice
 RAMP_S      = 1e-6
 SETTLE_S    = 60e-6
 WINDOW_S    = 5e-6
-STEP_S      = 20e-9
-MAX_STEP_S  = 100e-9
-TIMEOUT_S   = 900
 
 # A wake whose last two windows still differ by more than this has not settled.
 SETTLED_FRACTION = 0.1e-2
@@ -80,7 +77,7 @@ def wake(setup, title, device):
     lines = circuit(setup, f"{title}, settling wake", device)
     lines += [".control",
               f"save v(vref) {SENSE}",
-              f"tran {STEP_S:g} {SETTLE_S:g} 0 {MAX_STEP_S:g}",
+              f"tran {harness.STEP_S:g} {SETTLE_S:g} 0 {harness.MAX_STEP_S:g}",
               f"meas tran vref_early avg v(vref) from={early:g} to={late:g}",
               f"meas tran vref_late avg v(vref) from={late:g} to={SETTLE_S:g}",
               f"meas tran sense_late avg {SENSE} from={late:g} to={SETTLE_S:g}",
@@ -90,7 +87,7 @@ def wake(setup, title, device):
               "print settle_early_v settle_vref_v settle_m2_a",
               f"wrnodev {STATE}",
               ".endc", ".end"]
-    text = ngspice.run("\n".join(lines) + "\n", setup.folder, "settle", TIMEOUT_S)
+    text = ngspice.run("\n".join(lines) + "\n", setup.folder, "settle", harness.TIMEOUT_S)
     harness._temperatures(text, [harness.corner_temp()])
     values = ngspice.read_values(text, ["settle_early_v", "settle_vref_v", "settle_m2_a"])
 
@@ -131,7 +128,7 @@ def solve(setup, title, device, analysis, names, extra=()):
               "print vref_op_mv m2_op_na",
               *analysis,
               ".endc", ".end"]
-    text = ngspice.run("\n".join(lines) + "\n", setup.folder, title.split()[0], TIMEOUT_S)
+    text = ngspice.run("\n".join(lines) + "\n", setup.folder, title.split()[0], harness.TIMEOUT_S)
     values = ngspice.read_values(text, ["vref_op_mv", "m2_op_na", *names])
 
     op_error, m2_error = state_errors(values["vref_op_mv"] * 1e-3, values["m2_op_na"] * 1e-9, state)

@@ -45,7 +45,7 @@ def section_parameters(text, section, prefix):
 
 def renamed(text, old, new):
     # Whole-word rename, so that sg13g2_lv_pmos_ctl follows sg13g2_lv_pmos but
-    # sg13g2_lv_pmosx would not be renamed twice.
+    # sg13g2_lv_pmosx is left alone.
     result, count = re.subn(rf"\b{re.escape(old)}(?=_|\b)", new, text)
     if count == 0:
         raise SkewError(f"{old} does not occur")
