@@ -162,7 +162,7 @@ The supply rejection follows. The supply is fed through 10 Ohm, and PD and TRIM 
 
 ## 7 Output noise
 
-The output noise of VREF is taken from an ngspice .noise analysis at the operating point, at code 16 with the 5 pF load, at tt_27c_1v20. It is a design figure with no row and no limit in the specification. The noise bench (benches/noise.py) and the resistor check (benches/rhigh_noise.sp) were run once, outside the sign-off, on commit 191c905 with the core extracted and the other blocks as schematics:
+The output noise of VREF is taken from an ngspice .noise analysis at the operating point, at code 16 with the 5 pF load, at tt_27c_1v20. It is a design figure with no row and no limit in the specification. The noise bench (benches/noise.py) was run once, outside the sign-off, on commit 191c905, and the resistor check (benches/rhigh_noise.sp) on commit 299679b, both with the core extracted and the other blocks as schematics:
 
     signoff sim -j 1 signoff/semper_bias.toml noise --corner tt_27c_1v20 --samples 0
     signoff sim -j 1 signoff/semper_bias.toml rhigh_noise --corner tt_27c_1v20 --samples 0
