@@ -18,7 +18,7 @@ CORNER   ?= tt_27c_1v20
 CONFIGS  := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 CORES    := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: check test rtl layout plots signoff wake nodeset crossings crossings-trim datasheet noise clean
+.PHONY: check test rtl layout plots signoff wake nodeset model-defaults crossings crossings-trim datasheet noise clean
 
 # ------------------------------------------------------------------------------
 # Full check
@@ -102,6 +102,26 @@ nodeset: layout
 	python3 tools/semper/nodeset.py \
 	    $(BUILD)/signoff/semper_bias.sim.wake/spec/wake/$(NODESET_CORNER)/run.sp \
 	    $(BUILD)/signoff/semper_bias.sim.wake/spec/wake/$(NODESET_CORNER)_vdd_1.32/run.sp benches/nodeset.inc
+
+# ------------------------------------------------------------------------------
+# Model defaults
+# ------------------------------------------------------------------------------
+# The defaults of model/sb_reference.sv come from the model bench at the
+# typical corner. Stale defaults fail the row model_shipped, so the exit code
+# of the run is not taken; the generator stops unless the run left its
+# parameter file, and every run empties its folder first. The file names the
+# commit, so the circuit and the benches must be committed before the run.
+MODEL_CORNER := tt_27c_1v20
+MODEL_RUN    := $(BUILD)/signoff/semper_bias.sim.model/spec/model/$(MODEL_CORNER)
+
+model-defaults: layout
+	@git diff --quiet HEAD -- cells layout benches tools signoff || \
+	    { echo "cells, layout, benches, tools or signoff differ from HEAD: commit them first" >&2; exit 1; }
+	mkdir -p $(BUILD)/logs
+	signoff sim -j 1 --samples 0 signoff/semper_bias.toml model --corner $(MODEL_CORNER) \
+	    2>&1 | tee $(BUILD)/logs/model_defaults.log || true
+	python3 tools/semper/model_defaults.py $(MODEL_RUN)/semper_bias_params.svh model/sb_reference.sv \
+	    --corner $(MODEL_CORNER) --commit "$$(git rev-parse --short HEAD)"
 
 # ------------------------------------------------------------------------------
 # Crossings

@@ -60,6 +60,8 @@ Every parameter is a real parameter of sb_reference, and the top has none. A ben
 | R6_SEG0_OHM to R6_SEG4_OHM | Ohm | step of each bit | sb_trim runs |
 | R6_TC1, R6_TC2 | 1/K, 1/K^2 | R6 over temperature, mean over the codes | sb_trim runs |
 
+The defaults are written by tools/semper/model_defaults.py, which `make model-defaults` runs after the model bench at tt_27c_1v20. It takes the run's semper_bias_params.svh and rewrites the value of every parameter of sb_reference.sv in place, to seven significant digits, keeping the names, comments and columns. The comment above the parameters is rewritten to name the corner and the commit of the run, so the circuit and the benches must be committed first (the target stops otherwise). The generator writes nothing and exits non-zero when a parameter of the file is missing from the module or the other way round, a name appears twice, or a value is not a finite number.
+
 ## 4 Model bench
 
 The command bench model (benches/model.py, tools/semper/model_fit.py) runs at one corner, one ngspice at a time, in about 1 minute 45 seconds. Its block runs are the following.
@@ -73,6 +75,17 @@ The command bench model (benches/model.py, tools/semper/model_fit.py) runs at on
 A core loop point counts only where the output current moved by less than 1e-4 of itself over its last 10 us and the pair holds at least two thermal voltages between a and d1. The extraction renames devices inside sb_core, so the bench probes the nets a, b, d1, s and r5 and reads devices of sb_mirror, which stays a schematic. At ss_m40c_1v08 the core settles with a time constant near 3 us at 85 C, which a 40 us point did not cover.
 
 The bench then writes semper_bias_params.svh (defparam lines) and model_bench.sv into its folder, runs the model in Icarus (the same wake, then the drift grid of -40 to 85 C in 5 K steps at the corner's supply, 50 us a point), and runs the transistors over the same grid with the trim search and the drift sweep of the drift bench, at the code that the transistor trim chooses at 27 C and 1.2 V. It prints vref_error_mv, the largest |model - transistors| over the grid, with the code, both drifts, both wake times of each and the parameters. Any failed simulation, compile or reading exits non-zero.
+
+The fitted model shows that the equations follow the transistors at any corner, but the chip team runs the model as shipped, on its defaults. The bench therefore runs the same three files a second time without defparam, at the same code, grid, supply and wake stimulus, and writes shipped_bench.sv and shipped_wake.txt. The figures of that run are listed below.
+
+| figure | unit | meaning |
+|---|---|---|
+| shipped_error_mv | mV | largest \|model as shipped - transistors\| over the grid, measured as vref_error_mv |
+| shipped_drift_ppm | ppm/C | box drift of the model as shipped |
+| shipped_wake_pd_us | us | wake of the model as shipped from PD |
+| shipped_wake_ramp_us | us | wake of the model as shipped from the power-on level |
+
+The row model_shipped holds shipped_error_mv within 1.5 mV at tt_27c_1v20 only, because the defaults are that corner's parameters. A change of the core that leaves the defaults stale fails this row until `make model-defaults` is run.
 
 Run it at one corner with
 
