@@ -107,10 +107,11 @@ nodeset: layout
 # Model defaults
 # ------------------------------------------------------------------------------
 # The defaults of model/sb_reference.sv come from the model bench at the
-# typical corner. Stale defaults fail the row model_shipped, so the exit code
-# of the run is not taken; the generator stops unless the run left its
-# parameter file, and every run empties its folder first. The file names the
-# commit, so the circuit and the benches must be committed before the run.
+# typical corner. Stale defaults fail the row model_shipped, which makes
+# signoff exit with 1, so the exit code of the run is not taken. The generator
+# stops instead when the run left no parameter file (every run empties its
+# folder first). The file names the commit, so the circuit and the benches
+# must be committed before the run.
 MODEL_CORNER := tt_27c_1v20
 MODEL_RUN    := $(BUILD)/signoff/semper_bias.sim.model/spec/model/$(MODEL_CORNER)
 

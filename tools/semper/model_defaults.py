@@ -55,8 +55,8 @@ def read_parameters(path):
 # ------------------------------------------------------------------------------
 
 def literal(value):
-    # Seven digits, as the defaults were first written; a whole number keeps
-    # a point so that it reads as a real.
+    # Seven digits, as the defaults were first written. A whole number keeps
+    # its point so that it reads as a real.
     word = f"{value:.7g}"
     return word if re.search(r"[.e]", word) else word + ".0"
 
