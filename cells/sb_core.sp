@@ -50,9 +50,9 @@ xmd23   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
 
 * drain shifts
 * Each pair device and replica has its drain held above its gate by Rl times a
-* shift current I_sh, about 0.22 of the leg current. A pMOS source puts I_sh
-* into the drain node and a sink takes it from the gate node, so neither R1
-* nor the PTAT copy carries it. A sink's error flows through Rl and reaches the
+* shift current I_sh, about 0.25 of the leg current plus 0.28 of I_PTAT. A
+* pMOS source puts I_sh into the drain node and a sink takes it from the gate
+* node, so neither R1 nor the PTAT copy carries it. A sink's error flows through Rl and reaches the
 * pair as (Rl - 1/gm) times the current error, a source's error only as 1/gm
 * times it, so the sinks are the matched devices that count. Rl is 2 um wide
 * to halve its own mismatch. Larger sinks or pair units would match better,
@@ -78,19 +78,40 @@ xmp7   r5  p4  VDD VDD sg13_lv_pmos w=2.47u l=8u
 * ------------------------------------------------------------------------------
 * Shift sources and sinks
 * ------------------------------------------------------------------------------
+* M1 needs 4 VT across it at 85 C, where its gate-source voltage at ff with
+* typical passives falls to a few mV, so the shift must reach about 130 mV
+* there. A shift made from the leg current alone is flat over temperature and
+* largest at ss, and at that size it lifts a and b out of the OTA's input
+* range at ss, -40 C and 1.08 V. Part of I_sh is therefore a copy of I_PTAT
+* (two 1u/4u units on pp into each node), which is smallest there: the shift
+* rises by 12 % from -40 to 85 C at ss and by 17 % at ff. R1 is longer by the
+* PTAT weight that this part adds to V(b).
+xms1   d1  vg  VDD VDD sg13_lv_pmos w=2.3u l=25u    $ leg share
+xms2   b   vg  VDD VDD sg13_lv_pmos w=2.3u l=25u
+xms6   r4  vg  VDD VDD sg13_lv_pmos w=2.3u l=25u
+xms7   r5  vg  VDD VDD sg13_lv_pmos w=2.3u l=25u
+xmsm   nk  vg  VDD VDD sg13_lv_pmos w=2.3u l=25u
+xmt1a  d1  pp  VDD VDD sg13_lv_pmos w=1u l=4u       $ PTAT share, 2 units
+xmt1b  d1  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmt2a  b   pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmt2b  b   pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmt6a  r4  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmt6b  r4  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmt7a  r5  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmt7b  r5  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmtma  nk  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+xmtmb  nk  pp  VDD VDD sg13_lv_pmos w=1u l=4u
+
 * The sinks are thin-oxide nMOS at an inversion coefficient near 2, whose
 * current error per unit area is about a third of the hv devices' at the same
-* headroom. At ff and 85 C g1 still leaves them about 10 mV above saturation.
-xms1   d1  vg  VDD VDD sg13_lv_pmos w=2u l=25u
-xms2   b   vg  VDD VDD sg13_lv_pmos w=2u l=25u
-xms6   r4  vg  VDD VDD sg13_lv_pmos w=2u l=25u
-xms7   r5  vg  VDD VDD sg13_lv_pmos w=2u l=25u
-xmsm   nk  vg  VDD VDD sg13_lv_pmos w=2u l=25u
-xmkm   nk  nk  VSS VSS sg13_lv_nmos w=4u l=20u
-xmk1   g1  nk  VSS VSS sg13_lv_nmos w=4u l=20u
-xmk2   g2  nk  VSS VSS sg13_lv_nmos w=4u l=20u
-xmk6   g6  nk  VSS VSS sg13_lv_nmos w=4u l=20u
-xmk7   g7  nk  VSS VSS sg13_lv_nmos w=4u l=20u
+* headroom. Wider sinks in weak inversion would let s sit lower, but their
+* master's gate-source voltage falls under 4 VT at ff and 85 C, and the sinks
+* then carried 15 % more than the sources.
+xmkm   nk  nk  VSS VSS sg13_lv_nmos w=6u l=20u
+xmk1   g1  nk  VSS VSS sg13_lv_nmos w=6u l=20u
+xmk2   g2  nk  VSS VSS sg13_lv_nmos w=6u l=20u
+xmk6   g6  nk  VSS VSS sg13_lv_nmos w=6u l=20u
+xmk7   g7  nk  VSS VSS sg13_lv_nmos w=6u l=20u
 
 * ------------------------------------------------------------------------------
 * PTAT and reference copies

@@ -105,12 +105,14 @@ xmkeep3  VDD  vg  om3  VSS sg13_lv_nmos w=0.5u l=2u
 * ------------------------------------------------------------------------------
 * All rhigh, 2 um wide, so ratios hold over process and temperature. Each
 * resistor is one device here and is folded from equal units in the layout.
-* R4 = R5 = 2 R2 keeps the offset across R5 small; its correction still
-* cancels the bow of the PTAT term.
-xr1    a    d1   VSS rhigh w=2u l=243.5u           $ R1, about 170 kOhm
+* R4 = R5 = 1.39 R2 rather than R2: the full correction overshoots, because
+* the pair runs at the edge of moderate inversion, and a larger R4 keeps the
+* offset across R5 small. R1 and R4 were set together on the drift bench at
+* ff with typical and bcs passives, whose slopes lie furthest apart.
+xr1    a    d1   VSS rhigh w=2u l=286u             $ R1, about 195 kOhm
 xr2    a    s    VSS rhigh w=2u l=793.5u           $ R2, about 550 kOhm
 xr3    b    s    VSS rhigh w=2u l=793.5u           $ R3 = R2
-xr4    r4   b    VSS rhigh w=2u l=1587u            $ R4 = 2 R2
-xr5    r5   a    VSS rhigh w=2u l=1587u            $ R5 = R4
+xr4    r4   b    VSS rhigh w=2u l=1100u            $ R4, 1.39 R2
+xr5    r5   a    VSS rhigh w=2u l=1100u            $ R5 = R4
 
 .ends sb_mirror

@@ -12,10 +12,10 @@
 * ------------------------------------------------------------------------------
 * Base string
 * ------------------------------------------------------------------------------
-* 85 units (170 kOhm) from out down to n5, one device here and folded from
+* 84 units (168 kOhm) from out down to n5, one device here and folded from
 * the unit in the layout. VREF is re-centred by changing the count, each unit
 * moving it by 1 %.
-XRb    out  n5   VSS rhigh w={wu} l={85*lu} b=0           ; base, 85 units
+XRb    out  n5   VSS rhigh w={wu} l={84*lu} b=0           ; base, 84 units
 
 * ------------------------------------------------------------------------------
 * Trim segments

@@ -164,11 +164,11 @@ RES = [res(1.0, 40.65, 6, "y", "VSS", "ry"),
 # Shift sinks, master in the middle; each 20 um long, so a tie sits between
 # every two of them.
 SINKS = [tie("p"),
-         lv(4, 20, "g6", "nk", "VSS", "mk6"), tie("p"),
-         lv(4, 20, "g1", "nk", "VSS", "mk1"), tie("p"),
-         lv(4, 20, "nk", "nk", "VSS", "mkm"), tie("p"),
-         lv(4, 20, "g2", "nk", "VSS", "mk2"), tie("p"),
-         lv(4, 20, "g7", "nk", "VSS", "mk7"), tie("p")]
+         lv(6, 20, "g6", "nk", "VSS", "mk6"), tie("p"),
+         lv(6, 20, "g1", "nk", "VSS", "mk1"), tie("p"),
+         lv(6, 20, "nk", "nk", "VSS", "mkm"), tie("p"),
+         lv(6, 20, "g2", "nk", "VSS", "mk2"), tie("p"),
+         lv(6, 20, "g7", "nk", "VSS", "mk7"), tie("p")]
 
 
 # Translinear loop: each device as four fingers, the pairs that share a
@@ -220,15 +220,25 @@ def _units():
     return half + [tie("n")] + half[::-1]
 
 
-PMOS_A = ([tie("n")] + _units() + [tie("n")]
+# The PTAT shares of the shift sources, one unit of each node on either side
+# of the squarer's output mirror.
+SHIFT_UNITS = [("r4", "mt6"), ("d1", "mt1"), ("nk", "mtm"), ("b", "mt2"), ("r5", "mt7")]
+
+
+def _shift_units(order):
+    return [pm(1, 4, d, "pp", "VDD", name) for d, name in order]
+
+
+PMOS_A = ([tie("n")] + _units() + [tie("n")] + _shift_units(SHIFT_UNITS) + [tie("n")]
           + [pm(2.47, 8, "r4", "p4", "VDD", "mp6"), pm(2, 8, "p4", "p4", "VDD", "mp4"),
-             pm(2.47, 8, "r5", "p4", "VDD", "mp7"), tie("n")])
+             pm(2.47, 8, "r5", "p4", "VDD", "mp7"), tie("n")]
+          + _shift_units(SHIFT_UNITS[::-1]) + [tie("n")])
 # Shift sources, 25 um long, each followed by a well tie.
 SOURCES = [("r4", "ms6"), ("d1", "ms1"), ("nk", "msm"), ("b", "ms2"), ("r5", "ms7")]
 PMOS_B = ([tie("n")] + _units() + [tie("n")]
           + [pm(1, 20, "nr", "vg", "VDD", "mpr"), tie("n")]
           + [e for d, name in SOURCES
-             for e in (pm(2, 25, d, "vg", "VDD", name), tie("n"))])
+             for e in (pm(2.3, 25, d, "vg", "VDD", name), tie("n"))])
 
 # Rows in the order that keeps each net's spine short: the shifts under their
 # sinks and the pair, the cascodes between the pair and the loop, and the loop
