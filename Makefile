@@ -91,17 +91,21 @@ wake: layout
 	signoff sim $(CORES) signoff/semper_bias.toml wake --corner $(CORNER)
 
 # The operating-point hints come from the slow corner, where Newton is hardest
-# to start; from there the operating point converges at every locked corner.
-# Its run at 1.32 V tells the nodes that follow the supply from the rest.
-NODESET_CORNER := ss_m40c_1v08
-# Only the deck that signoff writes is used: the rows it prints are not judged
-# here, so its exit code is not either.
+# to start, with the core's loop nodes at their typical level; from there the
+# operating point converges at every locked corner. The slow corner's run at
+# 1.32 V tells the nodes that follow the supply from the rest.
+NODESET_CORNER  := ss_m40c_1v08
+NODESET_TYPICAL := tt_27c_1v20
+NODESET_RUNS    := $(BUILD)/signoff/semper_bias.sim.wake/spec/wake
+# Only the decks that signoff writes are used: the rows it prints are not
+# judged here, so its exit code is not either.
 nodeset: layout
 	mkdir -p $(BUILD)/logs
-	signoff sim signoff/semper_bias.toml wake --corner $(NODESET_CORNER) > $(BUILD)/logs/nodeset_wake.log 2>&1 || true
+	signoff sim signoff/semper_bias.toml wake --corner $(NODESET_CORNER),$(NODESET_TYPICAL) \
+	    > $(BUILD)/logs/nodeset_wake.log 2>&1 || true
 	python3 tools/semper/nodeset.py \
-	    $(BUILD)/signoff/semper_bias.sim.wake/spec/wake/$(NODESET_CORNER)/run.sp \
-	    $(BUILD)/signoff/semper_bias.sim.wake/spec/wake/$(NODESET_CORNER)_vdd_1.32/run.sp benches/nodeset.inc
+	    $(NODESET_RUNS)/$(NODESET_CORNER)/run.sp $(NODESET_RUNS)/$(NODESET_CORNER)_vdd_1.32/run.sp \
+	    benches/nodeset.inc --typical $(NODESET_RUNS)/$(NODESET_TYPICAL)/run.sp
 
 # ------------------------------------------------------------------------------
 # Model defaults

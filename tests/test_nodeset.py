@@ -99,3 +99,28 @@ def test_a_second_supply_must_hold_every_node_and_lie_higher():
         nodeset.nodeset_lines({"xdut.vg": 0.49, "xdut.a": 0.48}, 1.08, {"xdut.vg": 0.73}, 1.32)
     with pytest.raises(SimulationError):
         nodeset.nodeset_lines({"xdut.vg": 0.49}, 1.08, {"xdut.vg": 0.49}, 1.08)
+
+
+# ------------------------------------------------------------------------------
+# Core loop nodes from the typical corner
+# ------------------------------------------------------------------------------
+
+def test_the_core_loop_takes_its_level_from_the_typical_run():
+    low = {"xdut.vg": 0.4901, "xdut.xopen.a": 0.4634, "xdut.xopen.tail": 0.6012}
+    high = {"xdut.vg": 0.7298, "xdut.xopen.a": 0.4651, "xdut.xopen.tail": 0.6030}
+    typical = {"xdut.xopen.a": 0.4041, "xdut.xopen.tail": 0.5500}
+    lines = nodeset.nodeset_lines(low, 1.08, high, 1.32, typical)
+    assert lines == [".nodeset v(xdut.vg)={vdd-0.5899}",
+                     ".nodeset v(xdut.xopen.a)=0.4041",
+                     ".nodeset v(xdut.xopen.tail)=0.6012"]
+
+
+def test_a_core_loop_node_missing_from_the_typical_run_fails():
+    with pytest.raises(SimulationError):
+        nodeset.nodeset_lines({"xdut.xopen.b": 0.46}, 1.08, typical={"xdut.xopen.a": 0.40})
+
+
+def test_a_core_loop_node_that_follows_the_supply_fails():
+    with pytest.raises(SimulationError):
+        nodeset.nodeset_lines({"xdut.xopen.b": 0.46}, 1.08, {"xdut.xopen.b": 0.70}, 1.32,
+                              {"xdut.xopen.b": 0.40})

@@ -2,7 +2,7 @@
 # ==============================================================================
 # nodeset.py  Writes benches/nodeset.inc from a settled enabled transient
 # ==============================================================================
-# usage: python3 tools/semper/nodeset.py RUN_DECK [HIGH_DECK] OUTPUT
+# usage: python3 tools/semper/nodeset.py RUN_DECK [HIGH_DECK] OUTPUT [--typical DECK]
 #
 # RUN_DECK is the deck that `signoff sim` left for the wake bench at one corner
 # (build/signoff/semper_bias.sim.wake/spec/wake/CORNER/run.sp): the kit's
@@ -17,6 +17,11 @@
 # the two runs, and from ground otherwise. Core nodes a and b sit at 0.45 VDD
 # at the slow corner; split by level, they were written as drops, which put
 # Newton above the OTA's input range at 1.32 V.
+#
+# DECK after --typical is the wake deck at the typical corner, which gives the
+# level of the core's loop nodes. At the slow corner a and b sit near the top
+# of the OTA's input range, and from there Newton fell to the zero-current
+# state at ff and 85 C.
 
 import re
 import sys
@@ -37,6 +42,7 @@ FOLLOW     = 0.5       # of the supply step: nodes that move more hang from VDD
 # net_..., and the next extraction numbers them afresh: hints on such nodes
 # would go stale, so they are left out. No schematic instance is named so.
 EXTRACTED  = re.compile(r"\.(x\d+|net_[^.]*)(\.|$)")
+CORE_LOOP  = tuple(f"{PREFIX}xopen.{node}" for node in ("a", "b", "d1", "s", "r4", "r5"))
 
 
 def control(record):
@@ -89,13 +95,20 @@ def hangs_from_vdd(name, value, vdd, high, vdd_high):
     return (high[name] - value) > FOLLOW * (vdd_high - vdd)
 
 
-def nodeset_lines(nodes, vdd, high=None, vdd_high=None):
+def nodeset_lines(nodes, vdd, high=None, vdd_high=None, typical=None):
     if high is not None and not vdd_high > vdd:
         raise ngspice.SimulationError(f"the second run must be at a higher supply than {vdd:g} V")
     lines = []
     for name in sorted(nodes):
         value = nodes[name]
-        if hangs_from_vdd(name, value, vdd, high, vdd_high):
+        from_vdd = hangs_from_vdd(name, value, vdd, high, vdd_high)
+        if typical is not None and name in CORE_LOOP:
+            if name not in typical:
+                raise ngspice.SimulationError(f"{name} is missing from the run at the typical corner")
+            if from_vdd:
+                raise ngspice.SimulationError(f"{name} follows the supply, so its level cannot come from another run")
+            value = typical[name]
+        if from_vdd:
             lines.append(f".nodeset v({name})={{vdd-{vdd - value:.{DIGITS}f}}}")
         else:
             lines.append(f".nodeset v({name})={value:.{DIGITS}f}")
@@ -118,12 +131,20 @@ def settled(run_deck):
 
 
 def main(argv):
+    typical_deck = None
+    if "--typical" in argv:
+        index = argv.index("--typical")
+        if index + 1 >= len(argv):
+            raise SystemExit("usage: nodeset.py RUN_DECK [HIGH_DECK] OUTPUT [--typical DECK]")
+        typical_deck = Path(argv[index + 1])
+        argv = argv[:index] + argv[index + 2:]
     if len(argv) not in (3, 4):
-        raise SystemExit("usage: nodeset.py RUN_DECK [HIGH_DECK] OUTPUT")
+        raise SystemExit("usage: nodeset.py RUN_DECK [HIGH_DECK] OUTPUT [--typical DECK]")
     run_deck, output = Path(argv[1]), Path(argv[-1])
     nodes, vdd = settled(run_deck)
     high, vdd_high = settled(Path(argv[2])) if len(argv) == 4 else (None, None)
-    lines = nodeset_lines(nodes, vdd, high, vdd_high)
+    typical = settled(typical_deck)[0] if typical_deck else None
+    lines = nodeset_lines(nodes, vdd, high, vdd_high, typical)
     corner = run_deck.parent.name
     header = [
         "* " + "=" * 78,
@@ -137,6 +158,9 @@ def main(argv):
         "* bench starts from this point. Nodes that follow the supply are given as",
         "* their drop below it.",
     ]
+    if typical_deck:
+        header += ["* The core's loop nodes (a, b, d1, s, r4 and r5) take their level from the",
+                   f"* same transient at {typical_deck.parent.name}."]
     output.write_text("\n".join(header + lines) + "\n")
     print(f"{output}: {len(lines)} nodes from {run_deck}")
 
