@@ -5,50 +5,50 @@
 `timescale 1ns / 1ps
 
 module sb_reference #(
-  // Defaults: typical corner, from the model bench at tt_27c_1v20 with the
-  // extracted core (commit 3b0f189).
+  // Defaults: from the model bench at tt_27c_1v20 (commit 559d876), written by
+  // tools/semper/model_defaults.py.
 
   // supply and wake
   parameter real VDD_ON       = 0.9,            // V, set below the specified 1.08 V
-  parameter real WAKE_PD_US   = 15.89046,       // wake run, from PD falling
-  parameter real WAKE_RAMP_US = 11.82014,       // wake run, from the power-on level
+  parameter real WAKE_PD_US   = 15.38322,       // wake run, from PD falling
+  parameter real WAKE_RAMP_US = 14.80728,       // wake run, from the power-on level
   parameter real LOAD_F       = 5.03e-12,       // 5 pF load and the VREF wire estimate
   parameter real VDD_RUN      = 1.2,            // V, supply of the core loop runs
 
   // I_leg R2 terms, cubic in (temp - 27 C), V
-  parameter real CTAT_0       = 0.2898534,      // core loop runs, V(a) - V(s)
-  parameter real CTAT_1       = -0.0002509677,
-  parameter real CTAT_2       = 2.174149e-07,
-  parameter real CTAT_3       = 1.160767e-09,
-  parameter real PTAT_0       = 0.1111546,      // core loop runs, (R2/R1) (V(a) - V(d1))
-  parameter real PTAT_1       = 0.0003785318,
-  parameter real PTAT_2       = 2.318458e-07,
-  parameter real PTAT_3       = 8.262308e-10,
-  parameter real CORR_0       = -0.0001445167,  // core loop runs, (R2/R5) (V(a) - V(r5))
-  parameter real CORR_1       = -0.0001466816,
-  parameter real CORR_2       = -3.521133e-07,
-  parameter real CORR_3       = 8.502757e-10,
-  parameter real SUPPLY_GAIN  = 0.003480819,    // core loop runs at two supplies, V/V
+  parameter real CTAT_0       = 0.278929,       // core loop runs, V(a) - V(s)
+  parameter real CTAT_1       = -0.0005128498,
+  parameter real CTAT_2       = 2.63843e-07,
+  parameter real CTAT_3       = 1.145877e-09,
+  parameter real PTAT_0       = 0.1861028,      // core loop runs, (R2/R1) (V(a) - V(d1))
+  parameter real PTAT_1       = 0.0006249657,
+  parameter real PTAT_2       = 3.2061e-07,
+  parameter real PTAT_3       = 1.144997e-09,
+  parameter real CORR_0       = 0.002998977,    // core loop runs, (R2/R5) (V(a) - V(r5))
+  parameter real CORR_1       = -0.0001289979,
+  parameter real CORR_2       = -2.443135e-07,
+  parameter real CORR_3       = 1.098176e-09,
+  parameter real SUPPLY_GAIN  = 0.002562092,    // core loop runs at two supplies, V/V
 
   // R2 and the output leg
-  parameter real R2_OHM       = 487413.8,       // core loop runs, R2 at 27 C
+  parameter real R2_OHM       = 562143.0,       // core loop runs, R2 at 27 C
   parameter real R2_TC1       = -0.0023,        // core loop runs, 1/K
-  parameter real R2_TC2       = 2.100002e-06,   // core loop runs, 1/K^2
-  parameter real RATIO_0      = 3.968718,       // core loop runs, output current over I_leg
-  parameter real RATIO_1      = -0.000152617,
-  parameter real RATIO_2      = 4.4275e-07,
+  parameter real R2_TC2       = 2.100003e-06,   // core loop runs, 1/K^2
+  parameter real RATIO_0      = 3.969742,       // core loop runs, output current over I_leg
+  parameter real RATIO_1      = -3.087567e-05,
+  parameter real RATIO_2      = 6.974372e-07,
   parameter real VREF_RUN     = 0.6,            // V, bench source on VREF in the core loop runs
-  parameter real OUT_SLOPE    = 0.02926028,     // core loop runs at two VREF levels, 1/V
+  parameter real OUT_SLOPE    = 0.02159362,     // core loop runs at two VREF levels, 1/V
 
   // R6
-  parameter real R6_BASE_OHM  = 167548.8,       // sb_trim runs, every shunt closed
-  parameter real R6_SEG0_OHM  = 1003.309,       // sb_trim runs, step of each bit
-  parameter real R6_SEG1_OHM  = 2000.64,
-  parameter real R6_SEG2_OHM  = 3996.79,
-  parameter real R6_SEG3_OHM  = 7988.673,
-  parameter real R6_SEG4_OHM  = 15969.76,
-  parameter real R6_TC1       = -0.00229316,    // sb_trim runs, 1/K
-  parameter real R6_TC2       = 2.103995e-06    // sb_trim runs, 1/K^2
+  parameter real R6_BASE_OHM  = 165581.5,       // sb_trim runs, every shunt closed
+  parameter real R6_SEG0_OHM  = 1003.314,       // sb_trim runs, step of each bit
+  parameter real R6_SEG1_OHM  = 2000.649,
+  parameter real R6_SEG2_OHM  = 3996.804,
+  parameter real R6_SEG3_OHM  = 7988.689,
+  parameter real R6_SEG4_OHM  = 15969.77,
+  parameter real R6_TC1       = -0.002293085,   // sb_trim runs, 1/K
+  parameter real R6_TC2       = 2.104053e-06    // sb_trim runs, 1/K^2
 ) (
   input  logic       pd,
   input  logic       pdb,
