@@ -19,12 +19,14 @@
 xmt    tail vg   VDD  VDD sg13_lv_pmos w=2u l=10u   $ tail, I_leg / 2
 * In weak inversion most of the pair's gate capacitance is to its well, which
 * sits on VDD and so couples the supply into a and b, whose impedances differ.
-* At 16u/16u the rejection at 10 kHz fell to 23.6 dB at ss and -40 C; half the
-* channel length halves that capacitance, at 1.4 times the pair's share of
-* the untrimmed sigma. Wells on the tail instead cost rejection at typical and
-* the wake (pair-well-supply-rejection note).
-xmia   da   inp  tail VDD sg13_lv_pmos w=16u l=8u   $ pair, 128 um2
-xmib   db   inn  tail VDD sg13_lv_pmos w=16u l=8u
+* At 16u/16u the rejection at 10 kHz fell to 23.6 dB at ss and -40 C; a
+* shorter channel cuts that capacitance, at a larger share of the untrimmed
+* sigma. The 5 um channel also lowers the pair's source-gate voltage, which
+* the tail needs at ss with bcs passives and 1.08 V, where a and b sit near
+* 0.48 V. Wells on the tail instead cost rejection at typical and the wake
+* (pair-well-supply-rejection note).
+xmia   da   inp  tail VDD sg13_lv_pmos w=16u l=5u   $ pair, 80 um2
+xmib   db   inn  tail VDD sg13_lv_pmos w=16u l=5u
 
 * degenerated loads
 * Each source resistor drops about 0.2 V at I_leg / 4 (0.23 V at ss and -40 C,
