@@ -5,40 +5,40 @@
 `timescale 1ns / 1ps
 
 module sb_reference #(
-  // Defaults: from the model bench at tt_27c_1v20 (commit 559d876), written by
+  // Defaults: from the model bench at tt_27c_1v20 (commit 61bf41b), written by
   // tools/semper/model_defaults.py.
 
   // supply and wake
   parameter real VDD_ON       = 0.9,            // V, set below the specified 1.08 V
-  parameter real WAKE_PD_US   = 15.38322,       // wake run, from PD falling
-  parameter real WAKE_RAMP_US = 14.80728,       // wake run, from the power-on level
+  parameter real WAKE_PD_US   = 14.72393,       // wake run, from PD falling
+  parameter real WAKE_RAMP_US = 14.22739,       // wake run, from the power-on level
   parameter real LOAD_F       = 5.03e-12,       // 5 pF load and the VREF wire estimate
   parameter real VDD_RUN      = 1.2,            // V, supply of the core loop runs
 
   // I_leg R2 terms, cubic in (temp - 27 C), V
-  parameter real CTAT_0       = 0.278929,       // core loop runs, V(a) - V(s)
-  parameter real CTAT_1       = -0.0005128498,
-  parameter real CTAT_2       = 2.63843e-07,
-  parameter real CTAT_3       = 1.145877e-09,
-  parameter real PTAT_0       = 0.1861028,      // core loop runs, (R2/R1) (V(a) - V(d1))
-  parameter real PTAT_1       = 0.0006249657,
-  parameter real PTAT_2       = 3.2061e-07,
-  parameter real PTAT_3       = 1.144997e-09,
-  parameter real CORR_0       = 0.002998977,    // core loop runs, (R2/R5) (V(a) - V(r5))
-  parameter real CORR_1       = -0.0001289979,
-  parameter real CORR_2       = -2.443135e-07,
-  parameter real CORR_3       = 1.098176e-09,
-  parameter real SUPPLY_GAIN  = 0.002562092,    // core loop runs at two supplies, V/V
+  parameter real CTAT_0       = 0.2789867,      // core loop runs, V(a) - V(s)
+  parameter real CTAT_1       = -0.0005126586,
+  parameter real CTAT_2       = 2.638015e-07,
+  parameter real CTAT_3       = 1.145046e-09,
+  parameter real PTAT_0       = 0.186145,       // core loop runs, (R2/R1) (V(a) - V(d1))
+  parameter real PTAT_1       = 0.0006250974,
+  parameter real PTAT_2       = 3.205584e-07,
+  parameter real PTAT_3       = 1.144058e-09,
+  parameter real CORR_0       = 0.003008281,    // core loop runs, (R2/R5) (V(a) - V(r5))
+  parameter real CORR_1       = -0.0001289453,
+  parameter real CORR_2       = -2.441724e-07,
+  parameter real CORR_3       = 1.097789e-09,
+  parameter real SUPPLY_GAIN  = 0.002484169,    // core loop runs at two supplies, V/V
 
   // R2 and the output leg
   parameter real R2_OHM       = 562143.0,       // core loop runs, R2 at 27 C
   parameter real R2_TC1       = -0.0023,        // core loop runs, 1/K
   parameter real R2_TC2       = 2.100003e-06,   // core loop runs, 1/K^2
-  parameter real RATIO_0      = 3.969742,       // core loop runs, output current over I_leg
-  parameter real RATIO_1      = -3.087567e-05,
-  parameter real RATIO_2      = 6.974372e-07,
+  parameter real RATIO_0      = 3.969819,       // core loop runs, output current over I_leg
+  parameter real RATIO_1      = -3.079238e-05,
+  parameter real RATIO_2      = 6.972193e-07,
   parameter real VREF_RUN     = 0.6,            // V, bench source on VREF in the core loop runs
-  parameter real OUT_SLOPE    = 0.02159362,     // core loop runs at two VREF levels, 1/V
+  parameter real OUT_SLOPE    = 0.02157693,     // core loop runs at two VREF levels, 1/V
 
   // R6
   parameter real R6_BASE_OHM  = 165581.5,       // sb_trim runs, every shunt closed
