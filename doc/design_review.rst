@@ -240,7 +240,7 @@ The model, the logic benches and the datasheet's curves change no block of the m
 Every corner
 ============
 
-The landed macro was then run at the plain MOS corners, at the crossed passives and from states that the locked benches do not start from (P1 to P6), and the revised plan was read once more against those runs (H1 to H5). The fixes of P1 to P3 and H1 to H3 are the level-shift core and the narrow output leg. The figures come from ``make signoff`` on commit 299679b, whose circuit and layout are those of the commit that carries this file, unless a status names another run, and the crossing figures from ``make crossings`` on the same circuit (doc/crossings.md).
+The landed macro was then run at the plain MOS corners, at the crossed passives and from states that the locked benches do not start from (P1 to P6), and the revised plan was read once more against those runs (H1 to H5). The fixes of P1 to P3 and H1 to H3 are the level-shift core and the narrow output leg, and P7 gave the shift a PTAT share. The figures come from ``make signoff`` on commit 0dbb8cc, whose circuit and layout are those of the commit that carries this file, unless a status names another run, and the crossing figures from ``make crossings`` on commit 61bf41b, the same circuit (doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
@@ -255,27 +255,27 @@ The landed macro was then run at the plain MOS corners, at the crossed passives 
    * - P1
      - The untrimmed VREF at code 16 with typical passives was 656.8 mV at ss and 544.9 mV at ff, a ratio of 1.205 against the 1.190 that the trim can take into 598 to 602 mV. At ff no code reached 598 mV (588.5 mV at code 31). With crossed passives it was 678.6 mV (ss, bcs) and 530.2 mV (ff, wcs). The locked corners pair MOS and passive corners that pull against each other, so the locked accuracy row passed.
      - serious
-     - The level-shift core and the narrow output leg (P2, P3) bring ss and ff with typical passives to 642.86 and 564.57 mV, a ratio of 1.139. R6's base stays at 85 whole units, a fifth of a unit from the geometric centre of ss and ff (untrimmed process spread note).
+     - The level-shift core and the narrow output leg (P2, P3) bring ss and ff with typical passives to 644.85 and 565.99 mV, a ratio of 1.139. R6's base is 84 whole units, 0.6 of a unit above the geometric centre of ss and ff, because 83 units would leave the untrimmed VREF at typical under 594 mV.
      - Project rows accuracy_plain_corners in signoff/process_window.toml; the trim table of doc/crossings.md (``make crossings-trim``).
-     - Fixed with typical passives: 598.87, 601.52, 600.45 and 600.33 mV at ss, sf, fs and ff. Open with crossed passives: 609.51 mV at code 0 (ss, bcs) and 594.42 mV at code 31 (ff, wcs), in signoff/pending.
+     - Fixed with typical passives: 599.44, 599.24, 599.32 and 599.90 mV at ss, sf, fs and ff. Open with crossed passives: 608.99 mV at code 0 (ss, bcs) and 597.78 mV at code 31 (ff, wcs), in signoff/pending.
    * - P2
      - Every offset reached VREF with a gain near 15 (17.09 VREF per mV at the OTA input in core_terms), because the lift currents returned through R1 and R2 I_PTAT fell to 47 mV. The untrimmed sigma was 16.0 mV over 30 seeds, and 12 of 30 samples at ff_85c_1v32 could not be trimmed.
      - serious
      - A level shift of Rl times a copy of the leg current, put into the drain by a pMOS source on vg and taken from the gate by an nMOS sink, so that neither R1 nor the PTAT copy carries it. Five attempts reached a gain of 10.83 and a sigma of 8.77 mV on the schematic before the output leg changed. The PTAT term, the offset across R1 weighted by R2/R1 = 3.26, limits the gain, and the sigma follows the gain (offset gain note).
      - core_terms gain_dvref_dvos; untrimmed_sigma; accuracy_mismatch_corners.
-     - Improved, open against the plan's gain of 8 and sigma of 6 mV: the gain is 10.92 (core_terms on the schematic, commit 191c905) and the untrimmed sigma 9.5 mV over 30 seeds, listed in signoff/pending as offset-gain. accuracy_mismatch_corners is met: 598.44 to 601.54 mV at ss_m40c_1v08 and 598.65 to 601.55 mV at ff_85c_1v32.
+     - Improved, open against the plan's gain of 8 and sigma of 6 mV: the gain is 12.34 (core_terms on the schematic, commit 0dbb8cc) and the untrimmed sigma 10.9 mV over 30 seeds, listed in signoff/pending as offset-gain. accuracy_mismatch_corners is met: 598.33 to 601.49 mV at ss_m40c_1v08 and 598.42 to 601.62 mV at ff_85c_1v32.
    * - P3
      - The untrimmed VREF differed by 24.5 mV between ss and sf and by 22.9 mV between fs and ff, read as an OTA offset that moves with the pMOS corner.
      - moderate
      - The OTA's offset does not move (-0.10 to -0.13 mV at every corner). The kit's sf and fs corners carry half an nMOS step, which makes most of the difference. The output leg is built from 0.84u/2.5u units stacked four high, whose ratio to the a leg rises with pMOS speed through the kit's width term and cancels that half step. Keepers hold the stack's inner nodes in power-down (pMOS share note).
      - The trim table at ss, sf, fs and ff; accuracy_plain_corners.
-     - Fixed: 0.76 mV between ss and sf and -2.65 mV between fs and ff. A wafer whose pMOS sits at its edge with a typical nMOS carries the output leg's term in full (-16 mV at ss, +24 mV at ff, pmos_share on the schematic of commit 5caaff3), within the trim range.
+     - Fixed: 0.18 mV between ss and sf and -3.36 mV between fs and ff. A wafer whose pMOS sits at its edge with a typical nMOS carries the output leg's term in full (-16 mV at ss, +24 mV at ff, pmos_share on the schematic of commit 5caaff3), within the trim range.
    * - P4
      - The loop and rejection decks took ngspice's transient fallback at several crossings. At ss, -40 C, 1.08 V with typical passives it stopped at VREF 649.0 mV and gave 34.7 degrees and 22.6 dB, and the crossings table called the case void.
      - serious
      - Each AC deck settles the macro by a wake of its own at the corner and solves the operating point from that state. The point counts only within 0.5 % of the wake's final VREF and with M2 within 2 % of its settled current, and a log that shows the transient fallback fails the run (AC operating point note).
      - loop, psrr and noise at the locked corners and at every crossing.
-     - Fixed. At all 24 crossings the loop and psrr decks solved within 0.0002 % of their wake's VREF and 0.0005 % of its M2 current. At ss, -40 C, 1.08 V with typical passives the level-shift core gives 49.0 degrees and 37.0 dB there.
+     - Fixed. At all 24 crossings the loop and psrr decks solved within 0.0002 % of their wake's VREF. At ss, -40 C, 1.08 V with typical passives the core gives 50.6 degrees and 38.8 dB there.
    * - P5
      - A second stable enabled state: at ss with bcs passives the DC solution sits at VREF 0.995 V (-40 C, 1.08 V) and 1.207 V (85 C, 1.32 V), and a transient started there holds it for 200 us.
      - serious
@@ -287,17 +287,17 @@ The landed macro was then run at the plain MOS corners, at the crossed passives 
      - serious
      - None yet. The level-shift core changed both; the crossings were run again on it.
      - The crossings table.
-     - Partly fixed. The rejection at 10 kHz is at least 30.5 dB at every crossing, and the wake at ss with bcs passives, -40 C, 1.08 V is 18.4 us after PD and 19.3 us after the ramp. Open: the wake at ff with wcs passives at 85 C (29.0 us after the ramp at 1.08 V) and the phase margin at four slow crossings (39.0 degrees at ss, bcs, -40 C, 1.08 V), listed in signoff/pending as crossing-wake and crossing-pm.
+     - Partly fixed. The rejection at 10 kHz is at least 30.8 dB and the wake at most 21.9 us after PD and 23.0 us after the ramp at every crossing. Open: the phase margin at two slow crossings with bcs passives at 1.08 V (39.3 degrees at -40 C, 49.3 at 85 C), listed in signoff/pending as crossing-pm.
    * - H1
      - The gain formula of the plan left out the move of V(b) with I2, a factor 1 + x. At W/L near 1 the floor is about 8, not 5.5.
      - serious
-     - The corrected formula gives a floor near 8.8 for the level-shift pair (M2's gate-source voltage near 155 mV, R2/R1 = 3.26). The correction's part and the body effect of the pair's common source take the measured gain to 10.83 (offset gain note).
+     - The corrected formula gives a floor near 8.8 for the level-shift pair (M2's gate-source voltage near 155 mV, R2/R1 = 3.26). The correction's part and the body effect of the pair's common source took the measured gain to 10.83, and the shift's PTAT share (P7) to 12.34 (offset gain note).
      - core_terms prints gain_dvref_dvos and its parts at tt_27c_1v20, code 16.
      - Open with P2.
    * - H2
      - A cascode with its own bias cannot keep M1 saturated, so a level shift outside R1's path is needed.
      - moderate
-     - The level shift of P2, with its current a fixed fraction (about 0.22) of the leg current. M1 keeps about 4.2 VT of drain-source voltage at 85 C at typical.
+     - The level shift of P2, its current a share of the leg current and a copy of I_PTAT (P7). M1 keeps at least 4.2 VT of drain-source voltage at 85 C at every MOS corner with typical and paired passives.
      - core_terms; mismatch_terms (groups shift_sink, shift_source and shift_res); drift rows.
      - Fixed. The shift sinks are the largest term of the sigma (6.71 mV of a 10.09 mV root sum, mismatch_terms on the schematic of commit f18f4c4).
    * - H3
@@ -305,7 +305,7 @@ The landed macro was then run at the plain MOS corners, at the crossed passives 
      - serious
      - The pMOS term is held within +-2 mV at the kit's corners (P3), and R6 is centred (P1).
      - accuracy_plain_corners; the trim table.
-     - Fixed with typical passives, with 15.7 mV of room at ss and 11.0 mV at ff. The crossed passives stay outside, as section 4.1 of the plan expects.
+     - Fixed with typical passives, with about 14.5 mV of room at ss and 13.1 mV at ff, the distance of the untrimmed VREF to the value that code 0 or code 31 brings to the edge of the window (code ratios 0.913 and 1.082 of the crossed-passive trim runs). The crossed passives stay outside, as section 4.1 of the plan expects.
    * - H4
      - A recover row measured against the run's own final value would pass a macro that falls into the high state and stays.
      - serious
@@ -318,3 +318,9 @@ The landed macro was then run at the plain MOS corners, at the crossed passives 
      - The window is judged only at the three locked corners, and at any corner the bench fails unless its operating point is within 0.5 % of its own settling wake's VREF, with M2 within 2 %.
      - loop_operating_point and psrr_operating_point at the locked corners; loop and psrr at every crossing.
      - Fixed.
+   * - P7
+     - Drift near 205 ppm/C at ff with typical passives, M1 at 2.9 VT at 85 C.
+     - serious
+     - Part of the shift current copies I_PTAT, and R1 and R4 are retuned (M1 headroom note).
+     - drift_fast_typical, plain-corner configuration.
+     - Fixed, 114 to 118 ppm/C.

@@ -19,28 +19,28 @@ Semper-bias is a curvature-compensated, all-CMOS, current-mode 600 mV voltage re
 
 ## 1 Results
 
-The table below holds every figure of the specification. All come from one full run of `make signoff` (signoff 1.6c, `signoff run` of signoff/semper_bias.toml, signoff/sb_core.toml and signoff/process_window.toml) on commit 299679b, whose circuit, layout and benches are those of the commit that carries this table. Every row simulates the drawn core sb_core from its extracted netlist (Magic, capacitance only), with the other blocks from their schematics, junction areas and estimated wire loads between blocks. Accuracy and drift figures are after trim, untrimmed figures are at code 16, and mismatch runs use 30 fixed seeds. The model and logic rows are marked by what they judge: the model against the extracted core, and the RTL of sb_ctrl in Icarus and in the OpenROAD flow. Open items are listed in signoff/pending with their reasons.
+The table below holds every figure of the specification. All come from one full run of `make signoff` (signoff 1.6c, `signoff run` of signoff/semper_bias.toml, signoff/sb_core.toml and signoff/process_window.toml) on commit 0dbb8cc, whose circuit, layout and benches are those of the commit that carries this table. Every row simulates the drawn core sb_core from its extracted netlist (Magic, capacitance only), with the other blocks from their schematics, junction areas and estimated wire loads between blocks. Accuracy and drift figures are after trim, untrimmed figures are at code 16, and mismatch runs use 30 fixed seeds. The model and logic rows are marked by what they judge: the model against the extracted core, and the RTL of sb_ctrl in Icarus and in the OpenROAD flow. Open items are listed in signoff/pending with their reasons.
 
 | row | limit | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 | state |
 |---|---|---|---|---|---|
-| wake from PD, after trim (us) | at most 25 | 14.1 | 16.5 | 15.3 | met |
-| wake from supply ramp, after trim (us) | at most 25 | 14.5 | 16.0 | 15.3 | met |
+| wake from PD, after trim (us) | at most 25 | 14.9 | 18.6 | 15.0 | met |
+| wake from supply ramp, after trim (us) | at most 25 | 15.1 | 17.7 | 15.2 | met |
 | injector current once running (nA) | at most 1 | 2.2e-5 | 1.2e-8 | 5.7e-3 | met |
-| enabled supply current (uA) | at most 12, typical | 10.94 | | | met |
-| power-down current (nA) | at most 200 | 4.2 | 0.33 | 88.3 | met |
-| VREF after trim (mV) | 598 to 602 | 598.8 | 599.9 | 599.3 | met |
-| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | 598.53 to 601.51 | | | met |
-| VREF before trim, mismatch sigma (mV) | reported | 9.5 | | | reported, over the plan's 6 |
-| VREF before trim, no mismatch (mV) | 594 to 606, typical | 598.8 | | | met |
-| drift after trim (ppm/C) | at most 150 | 44.3 | 18.6 | 81.4 | met |
-| drift after trim (ppm/C) | stretch, at most 40, typical | 44.3 | | | missed |
-| drift spread, mismatch sigma (ppm/C) | reported | 25.2 | | | reported |
-| largest VREF error over temperature, after trim (mV) | at most 18 | 1.7 | 1.1 | 3.5 | met |
-| phase margin (deg) | at least 50 | 59.1 | 54.9 | 61.2 | met |
-| PSRR at 10 kHz (dB) | at least 30 | 55.2 | 41.8 | 52.5 | met |
-| PSRR at 10 kHz, drawn core alone (dB) | at least 30 | 55.2 | 41.8 | 52.5 | met (signoff/sb_core.toml) |
-| PSRR at 1 MHz (dB) | stretch, at least 20 | 35.3 | 34.5 | 35.7 | met |
-| model against transistors after trim, largest VREF difference over -40 to 85 C (mV), model | at most 1.5 | 0.32 | 0.34 | 0.52 | met |
+| enabled supply current (uA) | at most 12, typical | 11.18 | | | met |
+| power-down current (nA) | at most 200 | 4.2 | 0.33 | 89.7 | met |
+| VREF after trim (mV) | 598 to 602 | 600.4 | 601.4 | 600.6 | met |
+| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | 598.35 to 601.66 | | | met |
+| VREF before trim, mismatch sigma (mV) | reported | 10.9 | | | reported, over the plan's 6 |
+| VREF before trim, no mismatch (mV) | 594 to 606, typical | 600.4 | | | met |
+| drift after trim (ppm/C) | at most 150 | 38.7 | 56.6 | 116.1 | met |
+| drift after trim (ppm/C) | stretch, at most 40, typical | 38.7 | | | met |
+| drift spread, mismatch sigma (ppm/C) | reported | 28.6 | | | reported |
+| largest VREF error over temperature, after trim (mV) | at most 18 | 3.1 | 3.7 | 9.0 | met |
+| phase margin (deg) | at least 50 | 61.0 | 57.5 | 60.2 | met |
+| PSRR at 10 kHz (dB) | at least 30 | 43.8 | 47.1 | 46.9 | met |
+| PSRR at 10 kHz, drawn core alone (dB) | at least 30 | 43.8 | 47.1 | 46.9 | met (signoff/sb_core.toml) |
+| PSRR at 1 MHz (dB) | stretch, at least 20 | 35.2 | 34.3 | 35.6 | met |
+| model against transistors after trim, largest VREF difference over -40 to 85 C (mV), model | at most 1.5 | 0.42 | 0.36 | 0.63 | met |
 | logic bench, failed checks, model and RTL | 0 | 0 | | | met |
 | reset test, unknown outputs, RTL in Icarus | 0 | 0 | | | met |
 | flow violations of sb_ctrl, routed | 0 | 0 | | | met |
@@ -50,21 +50,22 @@ The project's own rows from the same run are listed next, all on the extracted c
 
 | row | limit | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 | state |
 |---|---|---|---|---|---|
-| wake from PD and from the ramp, margin (us) | at most 20 | 14.1, 14.5 | 16.5, 16.0 | 15.3, 15.3 | met |
+| wake from PD and from the ramp, margin (us) | at most 20 | 14.9, 15.1 | 18.6, 17.7 | 15.0, 15.2 | met |
 | injector fires per wake, PD and ramp | at most 1 | 1, 1 | 1, 1 | 1, 1 | met |
-| crossed wake from PD and from the ramp (us) | at most 25 | | 13.4, 11.2 | 17.8, 18.2 | met |
-| final VREF of both wakes against the DC value (%) | at most 0.5 | 6.6e-6 | 6.6e-5 | 1.0e-5 | met |
-| power-down current budget (nA) | at most 100 | | | 88.3 | met |
-| leakage of the VREF, M2 and M1 gate switches (nA) | at most 1 each | | | 5.4e-8, 1.3e-4, 1.6e-3 | met |
-| VREF at the loop and PSRR operating point, code 16 (mV) | 558 to 652 | 598.8 | 627.4 | 587.5 | met |
-| VREF before trim, no mismatch, trim room (mV) | 575 to 635 | 598.8 | 626.2 | 583.8 | met |
-| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | | 598.44 to 601.54 | 598.65 to 601.55 | met |
+| crossed wake from PD and from the ramp (us) | at most 25 | | 15.3, 13.7 | 17.5, 17.8 | met |
+| final VREF of both wakes against the DC value (%) | at most 0.5 | 6.2e-5 | 3.3e-5 | 2.0e-5 | met |
+| power-down current budget (nA) | at most 100 | | | 89.7 | met |
+| leakage of the VREF, M2 and M1 gate switches (nA) | at most 1 each | | | 4.4e-8, 5.8e-5, 7.3e-4 | met |
+| VREF at the loop and PSRR operating point, code 16 (mV) | 558 to 652 | 600.4 | 631.0 | 592.9 | met |
+| VREF before trim, no mismatch, trim room (mV) | 575 to 635 | 600.4 | 628.6 | 584.6 | met |
+| VREF after trim, 30 mismatch samples (mV) | 598 to 602 | | 598.33 to 601.49 | 598.42 to 601.62 | met |
 | start-up yield over 30 mismatch samples, 27 C and -40 C | 1 | 1.0, 1.0 | | | met |
+| model as shipped against transistors after trim, largest VREF difference over -40 to 85 C (mV), model | at most 1.5 | 0.42 | | | met |
 | planted faults d1_switch_to_vss, trim_shunts_crossed, shunt_polarity and pair_drain_crossed caught | | caught | | | met |
 
-The plain MOS corners with typical passives have a configuration of their own, signoff/process_window.toml, which runs the trim bench alone at ss, sf, fs and ff (27 C, 1.2 V) in about a minute. In the same full run its row accuracy_plain_corners gave 598.87, 601.52, 600.45 and 600.33 mV after trim at ss, sf, fs and ff, within 598 to 602 mV, and the configuration ended in SIGNOFF PASS.
+The plain MOS corners with typical passives have a configuration of their own, signoff/process_window.toml, which runs the trim bench at ss, sf, fs and ff (27 C, 1.2 V) and the drift bench at ff with typical passives at 1.08, 1.2 and 1.32 V, in about two minutes. In the same full run its row accuracy_plain_corners gave 599.44, 599.24, 599.32 and 599.90 mV after trim at ss, sf, fs and ff, within 598 to 602 mV, its row drift_fast_typical gave 113.6, 116.0 and 117.6 ppm/C, within 150 ppm/C, and the configuration ended in SIGNOFF PASS.
 
-The core keeps the drains of the pair and the replicas above their gates by a level shift whose current is a copy of the leg current, put in and taken out beside R1, so every offset reaches VREF with a gain of 10.92 (core_terms on the schematic, commit 191c905) against 17.09 on the earlier core, whose drain lifts returned through R1 (core_terms on commit eb40c0f). The untrimmed sigma fell from 16.0 to 9.5 mV, still over the plan's 6 mV, and the gain is still over the plan's 8. The note on the offset gain gives the five attempts and the term that limits both. The output leg of the mirror is built from narrow stacked units whose ratio follows the pMOS corner, so that the untrimmed VREF at ss and sf, and at fs and ff, differs by at most 2.7 mV (note on the pMOS share). One pass of `make signoff JOBS=6` took 17 minutes 54 seconds on 8 cores (838 s for the rows and 203 s for the three faults of the macro); the whole of .ci/run is given in section 7.
+The core keeps the drains of the pair and the replicas above their gates by a level shift, whose current is a share of the leg current and a copy of I_PTAT, put in and taken out beside R1. The PTAT share makes the shift grow with temperature, so M1 keeps at least 4.2 VT across it at 85 C at every MOS corner with typical and paired passives, while a and b stay within the OTA's input range at ss, -40 C and 1.08 V (note on M1's headroom at 85 C). Every offset reaches VREF with a gain of 12.34 (core_terms on the schematic, commit 0dbb8cc) against 17.09 on the earlier core, whose drain lifts returned through R1 (core_terms on commit eb40c0f). The untrimmed sigma is 10.9 mV, over the plan's 6 mV, and the gain is over the plan's 8. The note on the offset gain gives its attempts and the term that limits both. The output leg of the mirror is built from narrow stacked units whose ratio follows the pMOS corner, so that the untrimmed VREF at ss and sf, and at fs and ff, differs by at most 3.4 mV (crossings on commit 61bf41b, note on the pMOS share). One pass of `make signoff JOBS=6` took 26 minutes 7 seconds on 8 cores (1139 s for the rows and 296 s for the three faults of the macro); the whole of .ci/run is given in section 7.
 
 ## 2 Pins
 
@@ -98,13 +99,13 @@ sb_ctrl has synthesisable RTL in rtl/sb_ctrl.sv. Its SPICE netlist of kit standa
 
 ## 4 Drawn core
 
-The core sb_core is drawn by layout/sb_core.py, one klayout.db script that places IHP's PCells one at a time and writes build/layout/sb_core.gds (`make layout`, about a second; `make signoff` and so CI build it from source first, and no GDS is committed). The core is 244.2 x 322.8 um:
+The core sb_core is drawn by layout/sb_core.py, one klayout.db script that places IHP's PCells one at a time and writes build/layout/sb_core.gds (`make layout`, about a second; `make signoff` and so CI build it from source first, and no GDS is committed). The core is 244.2 x 327.4 um:
 
 ![Drawn core](doc/sb_core_layout.png)
 
-The picture is made from the GDS by layout/plot_core.py (`make plots`). From the bottom: the four rhigh level shifts of the pair and the replicas, each bent into 8 segments, and then Ry and Rs; the thin-oxide shift sinks with their master in the middle; the pair's 5 x 7 array; the thin-oxide cascodes; the translinear loop with the x and reference mirrors; two rows of pMOS PTAT copies, the squarer's output mirror, the reference copy and the shift sources in one NWell. In the array M2 sits at the centre with the eight M1 units around it, so that both centroids coincide (the script stops if they differ by a database unit), the replicas M6 and M7 stand in M2's row with its orientation, the PTAT copy MNP beside the 3 x 3, and dummies fill the ring and the spare places. Min and M4 (sharing y) and MF and M3 (sharing x) are each four fingers interdigitated ABBA ABBA. Every gate leaves its device at the top on Metal2 and every source and drain at the bottom on Metal4, into buses of Metal3 tracks between the rows; nets in more than one bus are joined by Metal2 spines left of the rows, where the ports are labelled on Metal3 in the schematic's order.
+The picture is made from the GDS by layout/plot_core.py (`make plots`). From the bottom: the four rhigh level shifts of the pair and the replicas, each bent into 8 segments, and then Ry and Rs; the thin-oxide shift sinks with their master in the middle; the pair's 5 x 7 array; the thin-oxide cascodes; the translinear loop with the x and reference mirrors; two rows of pMOS PTAT copies, the squarer's output mirror flanked by the PTAT shares of the shift sources, the reference copy and the leg shares of the shift sources in one NWell. In the array M2 sits at the centre with the eight M1 units around it, so that both centroids coincide (the script stops if they differ by a database unit), the replicas M6 and M7 stand in M2's row with its orientation, the PTAT copy MNP beside the 3 x 3, and dummies fill the ring and the spare places. Min and M4 (sharing y) and MF and M3 (sharing x) are each four fingers interdigitated ABBA ABBA. Every gate leaves its device at the top on Metal2 and every source and drain at the bottom on Metal4, into buses of Metal3 tracks between the rows; nets in more than one bus are joined by Metal2 spines left of the rows, where the ports are labelled on Metal3 in the schematic's order.
 
-signoff/sb_core.toml (kind analog) judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match of 83 devices and 14 ports, extraction with 1528 fF of wiring, and its row core_psrr_10k met at the three corners (55.2, 41.8 and 52.5 dB, table above); its run of section 1 ended in SIGNOFF PASS. The planted fault pair_drain_crossed (tests/faults/pair_drain_crossed.patch, built with `make layout`) draws one M1 unit's drain on b, and LVS catches it.
+signoff/sb_core.toml (kind analog) judges the drawn core alone: zero DRC errors in the kit's KLayout deck, an LVS match of 93 devices and 14 ports, extraction with 1649 fF of wiring, and its row core_psrr_10k met at the three corners (43.8, 47.1 and 46.9 dB, table above); its run of section 1 ended in SIGNOFF PASS. The planted fault pair_drain_crossed (tests/faults/pair_drain_crossed.patch, built with `make layout`) draws one M1 unit's drain on b, and LVS catches it.
 
 The project writes no script of its own that measures LU.b (a substrate tie within 20 um of every N+ area) or the wide-metal spacings M1.e, Mn.e and Mn.f: signoff's drc runs the kit's KLayout deck, which holds these rules, and it found no violation. The layout script draws them by construction: a tie at both ends of every MOS row and at most 36 um apart (LU_B less 2 um on each side), nSD on the well ties that LU.a counts, and the spacing of every pair of tracks taken from the rules named MN_B, MN_E and MN_F by the wider track's width. The specification asks for such a script, so the item stays listed in signoff/pending with this reason. No other layout rule is skipped; antenna and density rules are not run by signoff on this block, as its report says.
 
@@ -114,7 +115,7 @@ The extraction renames devices (X0, X1 and so on) and keeps net names, so the wh
 
 The real-number SystemVerilog model (model/semper_bias.sv with model/sb_reference.sv) takes PD, TRIM[4:0], the supply and the temperature and gives VREF with its settling after PD falls or the supply ramps. It instantiates rtl/sb_ctrl.sv, so the decoding in the path is the RTL's. VREF is k R6(code) times the leg current, whose product with R2 is the sum of the CTAT term V(a) - V(s), the PTAT term (R2/R1)(V(a) - V(d1)) and the correction (R2/R5)(V(a) - V(r5)), each cubic in temperature, plus a supply term. The wake is a dead time followed by the output pole R6 x 5 pF, placed so that VREF enters the 0.5 % band at the wake time measured at the corner. The Semper-bias real-number model document (doc/model.md) gives the equations, every parameter with the block run that gives it, and the bench.
 
-The command bench model runs, at each corner, the core loop with VREF on a bench source at seven temperatures, sb_trim alone at every code and one wake of the whole macro, fits the parameters, runs the model in Icarus over -40 to 85 C at the code that the transistor trim chooses, and compares it with the transistors over the same grid. The largest difference is 0.32, 0.34 and 0.52 mV at tt, ss and ff (table above). The planted fault trim_shunts_crossed crosses the shunt outputs of bits 4 and 2 in the netlist of sb_ctrl: the transistor trim still lands near 600 mV, but where the chosen code has those bits unequal the model at that code is 12 steps away, and model_agreement fails by 38.2 mV at tt_27c_1v20 in the fault run of the same full run and stays within its limit at ss and ff, where the codes of the normal run (8 and 21) set both bits alike.
+The command bench model runs, at each corner, the core loop with VREF on a bench source at seven temperatures, sb_trim alone at every code and one wake of the whole macro, fits the parameters, runs the model in Icarus over -40 to 85 C at the code that the transistor trim chooses, and compares it with the transistors over the same grid. The largest difference is 0.42, 0.36 and 0.63 mV at tt, ss and ff (table above). The same bench runs the model once more exactly as shipped, with no defparam, on the defaults of sb_reference.sv, which `make model-defaults` writes from the bench at tt_27c_1v20. The row model_shipped holds that run within 1.5 mV of the transistors at tt_27c_1v20, and the full run gives 0.42 mV, with wakes of 14.74 and 14.23 us after PD and after the ramp against 14.72 and 14.23 us on the transistors at code 16. The planted fault trim_shunts_crossed crosses the shunt outputs of bits 4 and 2 in the netlist of sb_ctrl: the transistor trim still lands near 600 mV, but where the chosen code has those bits unequal the model at that code is 12 steps away, and model_agreement fails by 39.6 mV at tt_27c_1v20 in the fault run of the same full run and stays within its limit at ss and ff, where the codes of the normal run (8 and 21) set both bits alike.
 
 ## 6 Control logic
 
@@ -161,7 +162,7 @@ The tests and the sign-off, as CI runs them:
 
 `make layout` writes build/layout/sb_core.gds from layout/sb_core.py, and `make plots` redraws doc/sb_core_layout.png from it.
 
-`make nodeset` regenerates benches/nodeset.inc, the operating-point hints of the DC and AC benches, from a settled transient at ss_m40c_1v08 at 1.08 V and 1.32 V; run it after a change to any cell.
+`make nodeset` regenerates benches/nodeset.inc, the operating-point hints of the DC and AC benches, from a settled transient at ss_m40c_1v08 at 1.08 V and 1.32 V, with the core's loop nodes at their level at tt_27c_1v20; run it after a change to any cell. `make model-defaults` rewrites the defaults of model/sb_reference.sv from the model bench at tt_27c_1v20 (tools/semper/model_defaults.py). It refuses to run while cells, layout, benches, tools or signoff differ from HEAD, because the file names the commit of its run.
 
 `make datasheet` redraws the pictures of doc/datasheet.md and rewrites its generated table and captions from the folders of the last `make signoff`; it stops when the run's recorded inputs differ from the tree. `make noise` runs the output-noise bench (.noise at tt_27c_1v20, code 16, 5 pF) and the check that rhigh makes thermal noise, outside CI; the datasheet quotes their run.
 

@@ -39,7 +39,7 @@ CTAT, PTAT and CORR are cubic in T', RATIO is quadratic, and R2 is R2_OHM (1 + R
 
 ## 3 Parameters
 
-Every parameter is a real parameter of sb_reference, and the top has none. A bench sets another corner's set on the instance dut.reference by defparam, as the model bench does. The defaults are the typical corner from the model bench at tt_27c_1v20 with the extracted core (commit 3b0f189); the bench writes the set of any corner it runs into its folder. The parameters and the block runs that give them are listed below.
+Every parameter is a real parameter of sb_reference, and the top has none. A bench sets another corner's set on the instance dut.reference by defparam, as the model bench does. The defaults are the typical corner, and the bench writes the set of any corner it runs into its folder. The parameters and the block runs that give them are listed below.
 
 | parameter | unit | meaning | block run |
 |---|---|---|---|
@@ -60,11 +60,11 @@ Every parameter is a real parameter of sb_reference, and the top has none. A ben
 | R6_SEG0_OHM to R6_SEG4_OHM | Ohm | step of each bit | sb_trim runs |
 | R6_TC1, R6_TC2 | 1/K, 1/K^2 | R6 over temperature, mean over the codes | sb_trim runs |
 
-The defaults are written by tools/semper/model_defaults.py, which `make model-defaults` runs after the model bench at tt_27c_1v20. It takes the run's semper_bias_params.svh and rewrites the value of every parameter of sb_reference.sv in place, to seven significant digits, keeping the names, comments and columns. The comment above the parameters is rewritten to name the corner and the commit of the run, so the circuit and the benches must be committed first (the target stops otherwise). The generator writes nothing and exits non-zero when a parameter of the file is missing from the module or the other way round, a name appears twice, or a value is not a finite number.
+The defaults are written by tools/semper/model_defaults.py, which `make model-defaults` runs after the model bench at tt_27c_1v20. It takes the run's semper_bias_params.svh and rewrites the value of every parameter of sb_reference.sv in place, to seven significant digits, keeping the names, comments and columns. The comment above the parameters is rewritten to name the corner and the commit of the run, so the circuit and the benches must be committed first (the target stops otherwise). The generator writes nothing and exits non-zero when a parameter of the file is missing from the module or the other way round, a name appears twice, or a value is not a finite number. The defaults as shipped come from the model bench at tt_27c_1v20 on commit 61bf41b, with the extracted core.
 
 ## 4 Model bench
 
-The command bench model (benches/model.py, tools/semper/model_fit.py) runs at one corner, one ngspice at a time, in about 1 minute 45 seconds. Its block runs are the following.
+The command bench model (benches/model.py, tools/semper/model_fit.py) runs at one corner, one ngspice at a time, in about 2 minutes 30 seconds. Its block runs are the following.
 
 | run | circuit | points | gives |
 |---|---|---|---|
@@ -93,16 +93,20 @@ Run it at one corner with
 
 ## 5 Figures
 
-The figures below come from the model bench on the extracted core in `make signoff` (signoff 1.6c) on commit 5ba21a2; `signoff sim --samples 0` on commit a7414c0 gave the same figures. The row model_agreement allows 1.5 mV.
+The figures below come from the model bench on the extracted core in `make signoff` (signoff 1.6c) on commit 0dbb8cc, whose defaults were written by `make model-defaults` on commit 61bf41b, the same circuit. The rows model_agreement and model_shipped allow 1.5 mV.
 
 | figure | tt_27c_1v20 | ss_m40c_1v08 | ff_85c_1v32 |
 |---|---|---|---|
-| trim code | 16 | 4 | 27 |
-| vref_error_mv, largest over -40 to 85 C (mV) | 0.083 | 0.069 | 0.248 |
-| model less transistors at 27 C (mV) | -0.057 | -0.024 | -0.169 |
-| box drift, transistors / model (ppm/C) | 56.98 / 55.17 | 124.67 / 123.69 | 131.19 / 133.02 |
-| wake from PD at code 16, transistors / model (us) | 15.89 / 15.90 | 16.93 / 16.95 | 13.91 / 13.92 |
-| wake from the power-on level at code 16, transistors / model (us) | 11.82 / 11.82 | 18.06 / 18.07 | 12.94 / 12.95 |
-| worst R6 fit over the 32 codes at 27 C (Ohm) | 0.66 | 0.39 | 2.25 |
+| trim code | 16 | 8 | 21 |
+| vref_error_mv, largest over -40 to 85 C (mV) | 0.423 | 0.364 | 0.631 |
+| model less transistors at 27 C (mV) | -0.176 | -0.132 | -0.352 |
+| box drift, transistors / model (ppm/C) | 38.70 / 37.00 | 56.62 / 51.28 | 116.11 / 118.90 |
+| wake from PD at code 16, transistors / model (us) | 14.72 / 14.74 | 19.56 / 19.58 | 12.03 / 12.04 |
+| wake from the power-on level at code 16, transistors / model (us) | 14.23 / 14.23 | 18.48 / 18.49 | 11.83 / 11.84 |
+| worst R6 fit over the 32 codes at 27 C (Ohm) | 0.66 | 0.40 | 2.22 |
+| shipped_error_mv, model as shipped (mV) | 0.423 | | |
+| box drift and wakes of the model as shipped (ppm/C, us) | 37.00, 14.74, 14.23 | | |
 
-The planted fault trim_shunts_crossed crosses the shunt outputs of bits 4 and 2 in the netlist of sb_ctrl. In the fault run of the same `make signoff` the model bench gave 38.7 mV at tt_27c_1v20 (code 4), 41.4 mV at ss_m40c_1v08 (code 16) and 36.7 mV at ff_85c_1v32 (code 15), where the model at the chosen code lies 12 LSB from the transistors; the row fails at all three corners.
+The model as shipped carries the typical corner's parameters, so at ss_m40c_1v08 and ff_85c_1v32 it differs from the transistors by 27.5 and 18.2 mV in the same run, which no row judges.
+
+The planted fault trim_shunts_crossed crosses the shunt outputs of bits 4 and 2 in the netlist of sb_ctrl. In the fault run of the same `make signoff` the model bench gave 39.6 mV at tt_27c_1v20 (code 4), where the model at the chosen code lies 12 LSB from the transistors, and 0.36 and 0.63 mV at ss_m40c_1v08 and ff_85c_1v32, whose codes (8 and 21) set both bits alike; the row fails at tt_27c_1v20.

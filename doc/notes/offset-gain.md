@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The pair and the replicas keep their drains above their gates by a level shift. Each of M1, M2, M6 and M7 has a rhigh resistor Rl between drain and gate, and a shift current I_sh of about 0.22 times the leg current flows through it. A pMOS source on vg puts I_sh into the drain node, and an nMOS sink mirrored from the master node nk takes it from the gate node. Neither R1 nor the PTAT copy carries the shift current, so R1 carries I_PTAT alone and R2/R1 is set by the temperature balance only. On the lifted core, where the lift currents returned through R1, R2 I_PTAT was about 47 mV and every offset reached VREF with a gain near 15.
+The pair and the replicas keep their drains above their gates by a level shift. Each of M1, M2, M6 and M7 has a rhigh resistor Rl between drain and gate, and a shift current I_sh flows through it. In the attempts of this note I_sh was about 0.22 times the leg current; it later took a PTAT share (section 7). A pMOS source on vg puts I_sh into the drain node, and an nMOS sink mirrored from the master node nk takes it from the gate node. Neither R1 nor the PTAT copy carries the shift current, so R1 carries I_PTAT alone and R2/R1 is set by the temperature balance only. On the lifted core, where the lift currents returned through R1, R2 I_PTAT was about 47 mV and every offset reached VREF with a gain near 15.
 
 The targets of the Semper-bias architecture, section 3.2, are an offset gain dVREF/dVos of at most 8 at tt_27c_1v20 and code 16, and an untrimmed sigma of at most 6 mV over 30 seeds at typical, with the drift rows met at the three locked corners.
 
@@ -133,3 +133,7 @@ The whole macro was then signed off with the redrawn core extracted and the othe
 The stretch row drift_typical is met (26.0 against 40 ppm/C). On the lifted core the same corner rows left 1 sample out at ss and 12 at ff. The wake after PD at ss_m40c_1v08 is 16.3 us against 14.6 us on the lifted core extracted, because the extracted wiring adds to the overshoot that Rz damps. In the wake deck of this run, Rz of 70 um brought it to 14.5 us and the ramp wake to 15.9 us, but a screening deck of the schematic gave only 50.9 degrees of phase margin at ss_m40c_1v08 for that value, so Rz stays at 90 um. The supply current grew from 9.87 to 10.94 uA at typical, mostly by the five shift currents.
 
 The sigma target needs the gain target, and the gain is held near 10.8 by the PTAT term at this pair density (section 3). The next step is a pair whose gate-source voltage is larger for the same slope, with the bow that it brings taken by the correction, and then the shift sinks and M2 at twice their area, with the loop's compensation checked again because their capacitance raises the loop gain near f_u.
+
+## 7 With the PTAT share of the shift
+
+The shift later grew to keep M1 at 4 VT at 85 C at ff with typical passives (the note on M1's headroom at 85 C): its leg share went from 2u to 2.3u, two PTAT units joined each source, the sinks grew to 6u/20u, R1 went to 286 um and R4 = R5 to 1100 um, and the OTA pair to 16u/5u. The gain at tt_27c_1v20 and code 16 is now 12.34, of which 6.86 comes from the CTAT side (4.01 through the shift, 1.56 through M2's gate-source voltage), 4.92 from the PTAT term and 0.58 from the correction (core_terms on the schematic, commit 0dbb8cc). The larger shift carries more of every offset into V(b). mismatch_terms on the same schematic gives a root sum of 12.41 mV, led by the shift sinks (8.11 mV), the pair (6.19 mV), the OTA pair (4.32 mV, from 3.00 with the 8 um channel) and the replicas and translinear loop (3.27 mV), and the full run of that commit measures 10.9 mV over 30 seeds. accuracy_mismatch_corners is still met there (598.33 to 601.49 mV at ss_m40c_1v08, 598.42 to 601.62 mV at ff_85c_1v32).
