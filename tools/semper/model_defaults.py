@@ -4,11 +4,14 @@
 # ==============================================================================
 
 import argparse
-import math
 import re
 import sys
 import textwrap
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from semper import ngspice  # noqa: E402
 
 DEFPARAM  = re.compile(r"\s*defparam\s+dut\.reference\.(\w+)\s*=\s*(\S+?)\s*;\s*")
 PARAMETER = re.compile(r"(?P<head>\s*parameter\s+real\s+(?P<name>\w+)\s*=\s*)(?P<value>[^,\s/]+)"
@@ -39,12 +42,9 @@ def read_parameters(path):
         if name in found:
             raise DefaultsError(f"{path}:{number}: {name} is given twice")
         try:
-            value = float(word)
-        except ValueError:
-            raise DefaultsError(f"{path}:{number}: the value of {name} is not a number: {word}") from None
-        if not math.isfinite(value):
-            raise DefaultsError(f"{path}:{number}: the value of {name} is not finite: {word}")
-        found[name] = value
+            found[name] = ngspice.number(word, f"{path}:{number}: the value of {name}")
+        except ngspice.SimulationError as error:
+            raise DefaultsError(str(error)) from None
     if not found:
         raise DefaultsError(f"{path} holds no defparam line")
     return found
