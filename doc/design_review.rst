@@ -324,3 +324,9 @@ The landed macro was then run at the plain MOS corners, at the crossed passives 
      - Part of the shift current copies I_PTAT, and R1 and R4 are retuned (M1 headroom note).
      - drift_fast_typical, plain-corner configuration.
      - Fixed, 114 to 118 ppm/C.
+   * - P8
+     - The model as shipped missed the transistors by 3.8 mV at typical, its defaults older than the level-shift core.
+     - moderate
+     - ``make model-defaults`` writes them from the model bench at tt_27c_1v20.
+     - model_shipped.
+     - Fixed, 0.42 mV.

@@ -168,7 +168,7 @@ The tests and the sign-off, as CI runs them:
 
 `make crossings` runs the wake, loop, psrr, startup and trim benches outside CI at the crossings of process, temperature, supply and passives, and rewrites the figures of doc/crossings.md; JOBS sets the number of runs side by side (2 unless given). `make crossings-trim` runs and rewrites the trim table alone, in about a minute.
 
-One pass of .ci/run on a fresh clone of commit 6baa14f, with an empty HOME, took 931 s on 8 cores, of which the project's own tests took 50 s, the rows of signoff/semper_bias.toml 634 s and its planted faults 208 s. All three configurations ended in SIGNOFF PASS, and every figure of the macro's rows equals that of the run of section 1. The pass before the level-shift core, on commit 6b8a429, took 904 s.
+One pass of .ci/run on a fresh clone of commit e4f16ba, with an empty HOME, took 1599 s on 8 cores, of which the project's own tests took 93 s, the rows of signoff/semper_bias.toml 989 s and its planted faults 359 s. All three configurations ended in SIGNOFF PASS, and every figure of the macro's rows equals that of the run of section 1. The pass before the shift's PTAT share, on commit 6baa14f, took 931 s.
 
 ## 8 Documents
 
