@@ -50,14 +50,14 @@ xmd23   VSS VSS VSS VSS sg13_lv_nmos w=12.6u l=3u
 
 * drain shifts
 * Each pair device and replica has its drain held above its gate by Rl times a
-* shift current I_sh, about 0.25 of the leg current plus 0.28 of I_PTAT. A
+* shift current I_sh, about 0.23 of the leg current plus 0.28 of I_PTAT. A
 * pMOS source puts I_sh into the drain node and a sink takes it from the gate
-* node, so neither R1 nor the PTAT copy carries it. A sink's error flows through Rl and reaches the
-* pair as (Rl - 1/gm) times the current error, a source's error only as 1/gm
-* times it, so the sinks are the matched devices that count. Rl is 2 um wide
-* to halve its own mismatch. Larger sinks or pair units would match better,
-* but their capacitance behind Rl raised the loop gain near f_u and cost 15 to
-* 20 degrees of phase margin at ss and -40 C.
+* node, so neither R1 nor the PTAT copy carries it. A sink's error flows
+* through Rl and reaches the pair as (Rl - 1/gm) times the current error, a
+* source's error only as 1/gm times it, so the sinks are the matched devices
+* that count. Rl is 2 um wide to halve its own mismatch. Larger sinks or pair
+* units would match better, but their capacitance behind Rl raised the loop
+* gain near f_u and cost 15 to 20 degrees of phase margin at ss and -40 C.
 xrl1   d1  g1  VSS rhigh w=2u l=83.9u b=7
 xrl2   b   g2  VSS rhigh w=2u l=83.9u b=7
 xrs    s   VSS VSS rhigh w=2u l=17.25u b=3

@@ -42,6 +42,7 @@ FOLLOW     = 0.5       # of the supply step: nodes that move more hang from VDD
 # net_..., and the next extraction numbers them afresh: hints on such nodes
 # would go stale, so they are left out. No schematic instance is named so.
 EXTRACTED  = re.compile(r"\.(x\d+|net_[^.]*)(\.|$)")
+USAGE      = "usage: nodeset.py RUN_DECK [HIGH_DECK] OUTPUT [--typical DECK]"
 CORE_LOOP  = tuple(f"{PREFIX}xopen.{node}" for node in ("a", "b", "d1", "s", "r4", "r5"))
 
 
@@ -135,11 +136,11 @@ def main(argv):
     if "--typical" in argv:
         index = argv.index("--typical")
         if index + 1 >= len(argv):
-            raise SystemExit("usage: nodeset.py RUN_DECK [HIGH_DECK] OUTPUT [--typical DECK]")
+            raise SystemExit(USAGE)
         typical_deck = Path(argv[index + 1])
         argv = argv[:index] + argv[index + 2:]
     if len(argv) not in (3, 4):
-        raise SystemExit("usage: nodeset.py RUN_DECK [HIGH_DECK] OUTPUT [--typical DECK]")
+        raise SystemExit(USAGE)
     run_deck, output = Path(argv[1]), Path(argv[-1])
     nodes, vdd = settled(run_deck)
     high, vdd_high = settled(Path(argv[2])) if len(argv) == 4 else (None, None)
