@@ -57,7 +57,7 @@ Trim is one insertion at 27 C and 1.2 V. VREF is measured at every code, and the
 *VREF at 27 C and 1.2 V for every code of TRIM[4:0] at each process corner, with the chosen code circled. Extracted core, other blocks as schematics. Run: signoff 1.6c run of signoff/semper_bias.toml, inputs as in commit 0dbb8cc.*
 <!-- end caption trim -->
 
-The trim covers every MOS corner with typical passives. The table below gives the untrimmed VREF at code 16, the trimmed VREF and the chosen code at 27 C and 1.2 V, from the trim table of the Semper-bias crossings document (`make crossings` on the circuit of commit 61bf41b, extracted core, no mismatch). The locked corner ss_m40c_1v08 carries the wcs passives and ff_85c_1v32 the bcs passives.
+The trim covers every MOS corner with typical passives without mismatch. At ff with typical passives the untrimmed VREF (565.99 mV) lies 8.0 mV above the 558 mV bound, less than the untrimmed sigma of 10.9 mV at tt_27c_1v20 (the mismatch run below), so part of the dies there cannot be trimmed within 2 mV. The table below gives the untrimmed VREF at code 16, the trimmed VREF and the chosen code at 27 C and 1.2 V, from the trim table of the Semper-bias crossings document (`make crossings` on the circuit of commit 61bf41b, extracted core, no mismatch). The locked corner ss_m40c_1v08 carries the wcs passives and ff_85c_1v32 the bcs passives.
 
 | MOS corner | passives | untrimmed (mV) | trimmed (mV) | code |
 |---|---|---|---|---|
